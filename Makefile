@@ -1,0 +1,53 @@
+# nought-flip: build, run and check.
+#   make            the whole macro at typical: power-up, search, bits (prints DONE, code, entropy)
+#   make check      everything CI checks: builds from source, unit tests, the logic smoke test,
+#                   signoff run of signoff/trng.toml whole; prints signoff/pending
+#   make runs       the design-review runs recorded under runs/ (outside CI)
+# signoff is the project's sign-off command (installed on the machine; `signoff help`).
+
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/trng.toml
+
+include mk/cosim.mk
+
+.PHONY: all macro check tools unit signoff-run runs clean
+
+all: macro
+
+# tools every target needs; a missing one stops with its name
+TOOLS := ngspice verilator yosys iverilog $(SIGNOFF) $(PYTHON) g++ make
+tools:
+	@for t in $(TOOLS); do command -v $$t >/dev/null 2>&1 || { echo "missing tool: $$t"; exit 1; }; done
+	@echo "tools: all present ($(TOOLS))"
+
+macro: tools cosim
+	$(SIGNOFF) sim $(CONFIG) macro_tt --corner tt
+
+unit: tools
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+signoff-run: tools cosim
+	@mkdir -p build; set -o pipefail; $(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff-run.log; \
+	rc=$$?; echo "--- signoff/pending (open items, printed by make check) ---"; cat signoff/pending; \
+	tail -n 1 build/signoff-run.log | grep -q '^SIGNOFF FAIL' && exit 1; \
+	tail -n 1 build/signoff-run.log | grep -qE '^SIGNOFF (PASS|OPEN)' || exit 1; exit $$rc
+
+check: tools cosim unit cosim-smoke signoff-run
+
+clean: cosim-clean
+	rm -rf build
+
+# The design review's recorded runs (outside CI), each written to runs/<bench>.<corner>.txt with
+# the command that made it on its first line.
+REVIEW := runs/review.toml
+runs: tools
+	@mkdir -p runs
+	@run() { f=runs/$$1.txt; echo "# $(SIGNOFF) sim $(REVIEW) $$2 --corner $$3 $$4" > $$f; \
+	  $(SIGNOFF) sim $(REVIEW) $$2 --corner $$3 $$4 --out build/signoff/review.$$1 >> $$f 2>&1; tail -n 2 $$f; }; \
+	run delay.tt delay tt; run delay.ss_cold delay ss_cold; run delay.ff_hot delay ff_hot; \
+	run legs.tt legs tt; \
+	run trip_mid.tt trip_mid tt; run trip_mid.tt.mismatch trip_mid tt "--samples 20 -j 4"; \
+	run margin.tt margin tt; run margin.ss_cold margin ss_cold; run margin.ff_hot margin ff_hot; \
+	run saff_offset.ss_cold.mismatch saff_offset ss_cold "--samples 20 -j 4"

@@ -1,0 +1,117 @@
+# Design failures
+
+Each entry: what failed, its cause, and the fix. Figures are schematic simulations at typical
+(tt, 1.8 V, 27 C) unless another corner is named.
+
+## Latch tail limiter: a long NMOS at VDD gate
+- Failure: with the limiter drawn as eight 8 um segments at VDD gate (one 64 um channel, 0.86 uA
+  DC), the tail drew ~8 uA for the first nanoseconds after EVAL rose.
+- Cause: the long channel is a distributed RC of ~200 ns; its channel charge has to be supplied
+  from T when the switch opens, so it is no static current limit during the decision.
+- Fix: the limiter is a short (L = 0.5 um) NMOS mirror of a static bias branch (a long PMOS into a
+  diode, whose RC does not matter because no node of it switches).
+
+## Latch too slow at 1.3 uA of tail current
+- Failure: the difference grew with a time constant of ~1.7 ns; 1 mV took 17 ns to reach 0.5 V.
+- Cause: the tail node's own ~20 fF shares the tail current while the common mode falls, so the
+  pair ran at ~0.35 uA each.
+- Fix: tail mirror ratio 30 (~4 uA); the time constant is ~0.55 ns.
+
+## Pull-up legs: conductance units and a cut-off gated by the opposite node
+- Failure: a conductance unit (PMOS at full gate drive, L = 16 um) moved the trip by 34 mV, not 3.
+- Cause: the nodes fall by ~10 n*Ut before the decision is made, so a conductance from VDD
+  carries a large current by then; a weak enough one would need ~100 um of channel.
+- Fix: each pull-up unit is a current source mirrored from a PMOS diode (VBP), its enable switch
+  on the VDD side (on the node side an enabled switch's channel charge was a ~4 mV capacitive
+  trim of its own); the group's cut-off is gated by a small inverter on its own node, so it
+  conducts from release. A 7 nA source did nothing measurable (it pulls only once the node has
+  fallen); 45 nA moves the trip ~1 mV a unit.
+
+## Pull-down legs (four attempts)
+- Attempt 1, legs returning to T behind a cut-off facing the node: one unit moved the trip by
+  -0.4 mV (wrong sign). The legs' common node floated ~0.3 V above T when EVAL turned on (their
+  channel charge) and one unit needed ~7 ns to pull it down, after the decision.
+- Attempt 2, legs to T facing the node, cut-off below: a unit of L = 1 um moved the trip by
+  +6.6 mV, and at L = 3 um by -1.7 mV (sign reversed): an enabled leg's channel charge sits on the
+  node, and the extra capacitance outweighs its current once the channel is long. With binary
+  fingers (1 to 15) the weight was not even monotonic (-5.4, -5.6, -3.8, +0.3, +5.6 mV).
+- Attempt 3, current sources (gate NB, L = 8 or 20 um) behind an EVAL switch at the top: the
+  weight grew with L (6.4 mV at L = 8, 10.4 mV at L = 20), i.e. it was the charge of the long
+  channels (drains at 0 V in triode) taken from the node, not their ~10 nA.
+- Attempt 4, the EVAL switch below the sources: no weight at all. The step on the sources at EVAL
+  pumped the floating drains to 5.5 V (the enables could not pass) and kicked the shared bias NB
+  down by 85 mV, which also slowed the tail.
+- Fix: short (L = 1) current sources with their own bias diode (NBT) behind the EVAL switch at
+  the top; EVAL leads release by ~2 ns so the small charge they take is restored first.
+
+## The latch remembered its last bit (7 mV)
+- Failure: the trip point at mid code was +3.5 mV after a 0 and -3.5 mV after a 1 (two-cycle runs
+  of the resolve bench, typical): the latch tended to repeat its last bit by five times the noise.
+  The ones fraction alone would not have shown it.
+- Cause: the pull-down legs' inner nodes (behind the cut-off facing the node) were recharged during
+  precharge only through a subthreshold tail, and kept a trace of which side had lost.
+- Fix: the leg faces the node through its EVAL switch and its inner nodes are reset to VSS while
+  EVAL is low; the same run gives 0.0006 mV. The function benches score each bit given the last.
+
+## Pull-up current sources in triode on the node: 85 fF of node capacitance
+- Failure: the noise bench measured 85 fF on node A in the precharge state (kT/C 0.31 mV).
+- Cause: a pull-up from VDD into a node at VDD has no drain-source voltage, so its whole channel
+  (0.42/2 um fingers, 15 of them) hangs on the node through the open cut-off.
+- Fix: minimum-length fingers in weak inversion; the node measures 27 fF (still over the plan's
+  12 fF line; the noise row is met: 1.0 mV at typical, an estimate).
+
+## Fine DAC settling (~1 us) against one-vote search steps
+- Failure: at WIN = 0 (two cycles a step) the searched code left 0.6 mV of residual offset, and
+  the four measuring cycles after DONE disagreed by 0.3 mV as the trim kept drifting.
+- Cause: the delay cell's diode DAC node VN moves by n*Ut*ln(N2/N1) on a code change and settles
+  with ~0.3 us of time constant after a kick from its switches. A version that switched mirror
+  fingers onto VP instead settled no faster (the switching kicked VN) and had uneven steps.
+- Fix for now: the search needs WIN >= 3 (16 cycles, 1.6 us a step), stated in the datasheet; row 1
+  runs at WIN = 3 and measures 1 us after DONE. A DAC that settles within a cycle is still open.
+
+## Sense amplifier offset of ~100 mV
+- Failure: worst |offset| of the StrongARM over 20 samples was 99 mV (sigma 49 mV) at a 0.9 V
+  common mode with a W = 0.42 um input pair.
+- Cause: this kit's mismatch is steep at minimum width.
+- Fix: input pair W = 0.84 um (about half the offset, 0.8 fF on each latch node); row 3 requires the
+  latch's difference at the sense instant to exceed the worst offset from the amplifier's own run.
+
+## Delay cells dominated the simulation time
+- Failure: a 4 ns transient of the core took 17 s; the trim sweep would have taken over an hour.
+- Cause: the fine DAC was built from 191 repeated unit instances a cell (840 MOSFETs in two cells).
+- Fix: each bit is one device of 2^k fingers (nf), the ratios kept as finger counts; 1.7 s.
+
+## Release too soon after EVAL
+- Failure: trim legs and the tail node had not settled when the latch was released 0.3 ns after
+  EVAL; the legs' weights depended on the settling.
+- Fix: the clock generator releases the latch about 2 ns after EVAL rises (see its bench).
+
+## Clock generator
+- A sense pulse ended by a threshold on the slow PRD ramp ended too late at ss_cold (PRD rose
+  50 to 310 ps before CKS fell): half of 1.62 V is near the NMOS threshold. Fix: a separate ramp J
+  ends CKS, and PRD = NOR(CKS, JB) can rise only once CKS is low.
+- The ramp's current limiter above its switch dumped its channel charge onto J (CKS 62 ps wide,
+  96 fJ a cycle). Fix: switch at VDD, limiter between switch and J (79 fJ).
+- JB's PMOS at L = 0.45 gave EVAL only 0.24 ns of lead over PRD's fall, too little for the tail and
+  legs to settle before release. Fix: L = 3 (lead 1.9 ns at tt, 1.1 ns at ff_hot).
+
+## Sense amplifier and output latch
+- With OM/OP on the top NMOS of the NAND stacks, the stored bit moved the amplifier's trip by 13 mV
+  at tt. Fix: OM/OP on the bottom NMOS (0.3 mV).
+- A DP/DN equaliser instead of two reset PMOS left DP/DN at VDD - Vtn at ss_cold, and the stored
+  bit moved the trip by up to 11 mV. Fix: four reset PMOS.
+- The first offset bench read an undecided Q at ss_cold (1 ns evaluate window at 0.9 V common
+  mode). Fix: a 6 ns window and a count of unresolved trials, which stays 0.
+
+## Search logic in d_cosim
+- ngspice 45's Verilator shim tests output bits with an int shift, so a vector wider than 31 bits
+  reads wrong bits (a 37-bit output read c = 16 for c = 11). Fix: a 30-bit output vector
+  (CODE[6:0] equals F and is left out).
+- vlnggen recognises only files ending in .v, and exits 0 when Verilator fails. Fix: the wrapper is
+  copied in as .v, and the make rule checks that the library exists.
+- Verilator starts every flop at 0; a reset held low from time 0 takes effect only at the first
+  clock edge. Fix: decks hold RST_N low across at least one CLK rising edge.
+
+## ngspice control language
+- `let x = a > b` is read as a redirect to a file named b, not a comparison (several trips read
+  as 0 until found). Fix: `gt`, `lt`, `eq` in every deck.
