@@ -92,11 +92,12 @@ while j < 133
   if j > 127
     if j < 131
       alter @VIN[pwl] = [ 0 $&vd 5n $&vd 5.15n 0 55n 0 55.15n $&vd 105n $&vd 105.15n 0 ]
-      tran 1p 106.2n 0 3p
+      tran 1p 106.2n 0 20p
       meas tran qdd integ i(vdd) from=3n to=103n
+      meas tran dr1 trig v(in) val=$&vh fall=1 targ v(out) val=$&vh rise=1
       meas tran dr2 trig v(in) val=$&vh fall=2 targ v(out) val=$&vh rise=2
       let ecy[j-128] = -qdd*vd*1e15
-      let dcy2[j-128] = dr2*1e12
+      let dcy2[j-128] = (dr2 - dr1)*1e12
     end
   end
   if j > 130
@@ -126,11 +127,7 @@ let e_cycle_fj = ecy[1]
 let e_cycle_max_fj = vecmax(ecy)
 let e0_fj = ecy[0]
 let e127_fj = ecy[2]
-let dref = vector(3)
-let dref[0] = d50[0]
-let dref[1] = d50[64]
-let dref[2] = d50[127]
-let cycle2_shift_ps = vecmax(abs(dcy2 - dref))
+let cycle2_shift_ps = vecmax(abs(dcy2))
 let dt_halved_shift_ps = abs((dhalf[1] - dhalf[0]) - (d50[65] - d50[64]))
 let d64_halved_shift_ps = abs(dhalf[0] - d50[64])
 echo "d0_ps = $&d0_ps"

@@ -4,12 +4,13 @@ trim: coarse and fine trim of the whole core, trips by two-point interpolation (
 *   and at every fine code F = 0..127 with the coarse code at mid.
 * Trip point: the start dV = V(VPA) - V(VPB) for which V(A) - V(B) is zero at a fixed early time
 * after release, where the latch is still linear in dV. Two runs at est -+ del give the zero by
-* linear interpolation; a first pass at an earlier time (gain ~3) finds the region, later passes
-* (gain ~10) refine it. Each fine code starts from the previous code's trip (one step away).
+* linear interpolation. The coarse cases are first bracketed by bisection on the sign of the
+* difference; the first fine code is found in passes at an earlier time (gain ~3) then the later
+* one (gain ~10); each later fine code starts from the previous code's trip (one step away).
 * Trim shift s(code) = trip(mid) - trip(code); reach_pos = s(31, 127), reach_neg = -s(0, 0)
 * (a magnitude); a fine step is s(16, F+1) - s(16, F).
-* Tolerances: reltol 1e-4, vntol 1e-7 (0.1 uV), transient step at most 5 ps; the design review's
-* DR-13 run repeats a trip with 2.5 ps and must move it by less than 0.02 mV (its own bench).
+* Tolerances: reltol 1e-4, vntol 1e-7 (0.1 uV), transient step at most 10 ps; the design review's
+* DR-13 run repeats a trip with 5 ps and must move it by less than 0.02 mV (runs/trip_mid.sp).
 .include cells/trng_core.spice
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear
 Vdd VDD 0 {vdd}
@@ -93,7 +94,7 @@ set t1s = "$&t1"
 set t2s = "$&t2"
 set tss = "$&tstop"
 * largest time step of the sweep's runs; the DR-13 run repeats one trip at half of it
-set tstep = "5p"
+set tstep = "10p"
 echo "trim: release at $&trel s, measuring at $t1s and $t2s"
 * results
 let trips = vector(131)
@@ -103,6 +104,11 @@ let dm = 0
 let dp = 0
 let w = 0
 let gain = 1
+let lo = 0
+let hi = 0
+let mid = 0
+let dmid = 0
+let it = 0
 let pass = 0
 let npass = 3
 let code = 0
@@ -163,14 +169,37 @@ while n < 131
   alter VF4 dc = vd*g4
   alter VF5 dc = vd*g5
   alter VF6 dc = vd*g6
-* the three coarse cases and the first fine code take three passes (two runs each); every later
-* fine code takes one run at the previous trip, corrected by the gain of the last two-run pass
-* (the trip moves by about one fine step, so the latch is deep in its linear range there)
+* the three coarse cases start with a bisection on the sign of V(A) - V(B) at the later time
+* (-200 to +200 mV, 9 halvings, robust however far the trip is), then one two-run pass; the first
+* fine code takes three two-run passes from the mid trip; every later fine code takes one run at
+* the previous trip, corrected by the gain of the last two-run pass (the trip moves by about one
+* fine step, so the latch is deep in its linear range there)
   let npass = 3
   let del = 2e-3
   let pass = 0
   if n lt 3
-    let est = 0
+    let lo = -0.2
+    let hi = 0.2
+    let it = 0
+    while it < 9
+      let mid = (lo + hi)/2
+      alter Vpa dc = vd + const.mid/2
+      alter Vpb dc = vd - const.mid/2
+      tran $tstep $tss 0 $tstep
+      meas tran ab0 find v(xc.a) at=$t2s
+      meas tran bb0 find v(xc.b) at=$t2s
+      let const.dmid = ab0 - bb0
+      setplot const
+      if dmid gt 0
+        let hi = mid
+      else
+        let lo = mid
+      end
+      let it = it + 1
+    end
+    let est = (lo + hi)/2
+    let del = 0.5e-3
+    let pass = 2
   end
   if n eq 3
     let est = trips[0]

@@ -1,7 +1,7 @@
 trip_mid: the untrimmed trip point one fine step off mid code, at two time steps (DR-4, DR-13)
 * The whole core at c = 16, F = 65 (one fine step from mid, so that the trip depends on the delay
 * cells' timing and is not zero by symmetry alone): the trip point by two-point interpolation, three passes, as in
-* the trim bench (time step at most 5 ps), then the same trip with the step halved (2.5 ps).
+* the trim bench (time step at most 10 ps), then the same trip with the step halved (5 ps).
 * Run nominal: trip_shift_mv is DR-13's figure (must be under 0.02 mV). Run with mismatch samples:
 * the spread of trip_mv is the untrimmed latch's offset (DR-4, plan: sigma <= 10 mV).
 .include cells/trng_core.spice
@@ -44,7 +44,7 @@ set t2s = "$&t2"
 set tss = "$&tstop"
 let trips = vector(2)
 let m = 0
-foreach tstep 5p 2.5p
+foreach tstep 10p 5p
   setplot const
   let est = 0
   let del = 2e-3

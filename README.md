@@ -1,0 +1,106 @@
+# nought-flip
+
+A hard-macro true random bit source for a passive UHF RFID tag, in SKY130 with 1.8 V devices. One
+precharged cross-coupled latch makes one raw bit per cycle of a 10 MHz bench clock. The latch's
+own bias is removed by a two-stage trim, coarse switched pull-up and pull-down legs on each node
+and a fine current-starved delay in one side's precharge release, found by an on-chip
+successive-approximation search at every power-up; there is no post-processing. Supply 1.62 to
+1.98 V, 0 to 85 C. This is a first cut of the whole circuit on transistors (schematics, no layout
+yet): it calibrates itself and makes bits at typical; the state of every row is in the table.
+
+```
+   CLK ──┬───────────────────────────────────────────────────────────────┐
+   ┌─────▼───────┐ PRD   ┌──────────────┐ PRA_N  ┌─────────────────┐     │
+   │ trng_clkgen ├──┬───►│ trng_delay A │───────►│ trng_latch      │ A,B │
+   │ two-phase   │  │    │ (fine code F)│        │ + trng_trim     ├──┐  │
+   │ non-overlap │  │    ├──────────────┤ PRB_N  │ (coarse enables)│  │  │
+   │             │  └───►│ trng_delay B │───────►│ shared tail T   │  │  │
+   │             │       │ (F tied 64)  │        └───────▲─────────┘  │  │
+   │             ├─ EVAL ───────────────────────────────┘             │  │
+   │             ├─ CKS ─►┌───────────────┐◄── A, B ──────────────────┘  │
+   └─────────────┘        │ trng_saff     │                              │
+                          │ StrongARM + SR├─ BIT ──►┌──────────────┐◄────┘
+                          └───────────────┘         │ trng_search  │◄─ RST_N WIN[2:0]
+                BIT, READY, CODE[11:0] ◄────────────┤ (SV, SAR)    │◄─ OVR_EN OVR_C OVR_F
+                                 coarse enables, F ◄┴──────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Two commands
+
+- `make` runs the whole macro at typical on transistors: power-up, the search in d_cosim at the
+  default window, then 1024 bits; it prints DONE, the code, the entropy and the run's wall time
+  (`signoff sim signoff/trng.toml macro_tt --corner tt`). Power at the searched code's worst
+  neighbours is the `power` bench.
+- `make check` passes the tests: it builds everything from source (the Verilator library of the
+  search logic for d_cosim), runs the unit tests of the project's own measurement code, the
+  logic's d_cosim smoke test, and `signoff run signoff/trng.toml` whole; it prints
+  `signoff/pending` and fails on SIGNOFF FAIL. `.ci/run` calls it.
+
+The project needs `signoff`, the machine's sign-off command (`signoff help`), with ngspice 45,
+Verilator, Yosys and Icarus Verilog as installed on this kind of machine (`make tools` names any
+that is missing), and the SKY130 kit under `$PDK_ROOT`. signoff's last line is the verdict: only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list
+(`signoff/pending`), which CI prints.
+
+## Files
+
+| path | what |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block: trng_latch, trng_trim, trng_delay, trng_clkgen, trng_saff; trng_core wires them (included by decks, not a listed cell) |
+| rtl/ | trng_search.sv (the search, synthesisable) and trng_search_cosim.sv (one input and one output vector for d_cosim) |
+| benches/ | plain ngspice decks, one a row (trim, residual, resolve, noise, power, macro_tt, macro) and the blocks' own benches (delay, clkgen, saff, saff_offset); entropy.py scores a bit stream |
+| runs/ | the design review's recorded runs (`make runs`), their decks and outputs |
+| signoff/ | trng.toml (cells, benches, faults), the locked trng.limits.toml (an exact copy), pending |
+| tests/ | unit tests of the measurement code; cases/ (inputs written here); faults/ (planted bugs) |
+| doc/ | datasheet, the second design review's cases |
+| notes/failures.md | each design failure, its cause and fix |
+
+## Ports and polarities that differ from the plan
+
+- trng_latch has two more ports, T (the shared tail, for probing) and VBP: the latch's static bias
+  branch also gives the trim's pull-up reference (a PMOS diode). The tail's limiter is a short
+  NMOS mirror of that branch, not a long NMOS at VDD gate (whose channel is a ~200 ns RC).
+- trng_trim has EVAL and VBP instead of T: its pull-down legs are short current sources to VSS
+  behind the node's EVAL switch and a cut-off gated by the opposite node, reset to VSS while EVAL
+  is low; legs returning to T either did not act in time or acted through their capacitance (see
+  notes/failures.md). Its pull-up cut-offs are gated by an inverter on their own node.
+- trng_search_cosim's output vector is 30 bits: CODE[6:0] equals F and is left out, since
+  ngspice 45's Verilator shim misreads vectors wider than 31 bits.
+- The clock generator gives EVAL ~1.9 ns of lead over the release at typical (1.1 ns at ff_hot,
+  4.4 ns at ss_cold), not a bare non-overlap: the tail and legs settle before release.
+
+## Design review table
+
+Each finding of the design review of the plan (DR-n), the test or run that closes it, and its
+state today. Runs under `runs/` are made by `make runs` (outside CI); benches are in CI.
+
+| finding | test or run | state today |
+|---|---|---|
+| DR-1 row 3 measured the clock phase | `benches/resolve.sp`: bench clock's low time bisected at trip +- 10 uV, the bit forced opposite the cycle before, the trip taken after that bit, and the sense amplifier's worst offset required at the sense instant | bench in CI at ss_cold; figure in the results table |
+| DR-2 fine step not buildable as budgeted | `benches/delay.sp` (step, monotonic, energy) at three corners, `runs/delay.*.txt`; the core's fine steps in `benches/trim.sp` | diode DAC, delay proportional to the code; core fine steps in the results table; its ~1 us settling needs WIN >= 3 (pending) |
+| DR-3 legs inert, burning power after resolution | `runs/legs.sp`: VDD current 15 ns after release at k = +15 and -15, each winner, against mid code | extra current 1 to 2 nA (schematic, tt): no leg conducts after resolution |
+| DR-4 node capacitance, mismatch, reach | `benches/noise.sp` prints the node capacitance; `runs/trip_mid.sp` with 20 mismatch samples gives the untrimmed offset's spread | node 27 fF against the plan's 12 fF line (noise row still met); spread in `runs/trip_mid.tt.mismatch.txt` |
+| DR-5 model form and a sweep that cannot fail | the model, parameters from block runs, compared at every code with full-core trips | not built (pending) |
+| DR-6 CI budget | one trim sweep a corner, two-point trips, one run a fine code, wall times logged | CI time below |
+| DR-7 override against the gated clock | synchroniser and applied flop on the ungated clock in `rtl/trng_search.sv`; search_tb and the Icarus reset test | RTL built; the benches are not (pending) |
+| DR-8 small windows fail by chance | function rows at WIN = 5 with seeded trrandom noise held one period, sigma checked in the bench | in CI; the model's table of failure rate against WIN is pending |
+| DR-9 delay cells spanning the gap | `runs/margin.sp`: EVAL rise to the earlier release at F = 0, three corners | 1.35 / 2.37 / 0.89 ns at tt / ss_cold / ff_hot (schematic) |
+| DR-10 BIT captured at the release | every flop on CLK rising; BIT's hold margin is a flow constraint | RTL built; flow pending |
+| DR-11 power bench blind to the logic | the logic's netlist as transistors in the power bench | pending: d_cosim draws no current |
+| DR-12 power depends on the code | `benches/power.sp`: worst of c = 0, 15, 16, 17, 31 at F = 64 | in CI at tt |
+| DR-13 timing resolution at ngspice's tolerance | `runs/trip_mid.sp`: a trip one fine step from mid, with the time step halved | in `runs/trip_mid.tt.txt` |
+
+The second review's cases (entropy scored from the ones fraction, row 3 without the sense
+amplifier's offset, pull-ups that act only after the decision) are in doc/design_review.rst.
+
+## Energy against the plan's budget lines
+
+ENERGY_TABLE
+
+## CI time
+
+CI_TIME
