@@ -1,4 +1,4 @@
-macro_tt: whole macro at typical, power-up search at WIN = 5 in d_cosim, then 1024 bits (function, typical)
+macro_tt: whole macro, power-up search at WIN = 5 in d_cosim, then 1024 bits (function, typical)
 * What it does (plan: "One cycle", "Trim and search", "Benches and rows" row "function, typical";
 * design review DR-8, DR-10):
 *   trng_core on transistors and trng_search (Verilator library in d_cosim) power up together on
@@ -25,11 +25,14 @@ macro_tt: whole macro at typical, power-up search at WIN = 5 in d_cosim, then 10
 *   lies 1 ns before edge m: BIT there holds the value the logic samples on edge m (BIT changes
 *   only after the sense pulse that follows the edge), and n there holds the value that acted at
 *   the release of cycle m - 1.
-* Tolerances: ngspice defaults (reltol 1e-3, abstol 1e-12, vntol 1e-6, trtol 7), method gear,
-*   time step at most 50 ps (set by tmax). The search trims this same simulation, so a fixed
-*   numerical offset of the trip is trimmed away with the real one; what is left is timing error
-*   that varies from cycle to cycle, which would act as extra noise (the row-2 bench and its
-*   DR-13 re-run bound the step size's effect on a trip).
+* Tolerances: ngspice defaults (reltol 1e-3, abstol 1e-12, vntol 1e-6, trtol 7), method gear, no
+*   time-step limit (the step is set by truncation error and breakpoints; tmax defaults to the
+*   100 ns tran step). Checked on the core at a fixed code with a staircase of the start difference
+*   in 25 to 50 uV steps, up then down (trip after a 0 and after a 1): a 50 ps limit moved each
+*   trip by at most one staircase step (0.05 mV tt, 0.025 mV ss_cold and ff_hot), 25 ps gave
+*   the same trips as 50 ps (tt), and a cycle took ~8x longer; against 0.7 mV of noise that is
+*   negligible, and the search trims a fixed numerical shift of the trip away with the real
+*   offset. Re-run that check when a leaf cell changes how its release edges are made.
 * Run time: calibration ends on edge 773 (77.3 us), the last bit is sampled on edge 1798.
 
 .include cells/trng_core.spice
@@ -142,7 +145,7 @@ let wall_t0 = `date +%s`
 save v(vdd) v(bit) v(n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(sf6) v(sf5) v(sf4) v(sf3) v(sf2) v(sf1) v(sf0)
 * tran step = the clock period: with interp, one stored point a period, on the grid above
-tran 100n $&tstop_c 0 50p
+tran 100n $&tstop_c
 let vh = 0.5*v(vdd)[0]
 let npts = length(time)
 * first grid point with DONE high
@@ -165,7 +168,8 @@ else
   let cc = 16*(v(c4)[ilast] gt vh) + 8*(v(c3)[ilast] gt vh) + 4*(v(c2)[ilast] gt vh)
 + + 2*(v(c1)[ilast] gt vh) + (v(c0)[ilast] gt vh)
   let ff = 64*(v(sf6)[ilast] gt vh) + 32*(v(sf5)[ilast] gt vh) + 16*(v(sf4)[ilast] gt vh)
-+ + 8*(v(sf3)[ilast] gt vh) + 4*(v(sf2)[ilast] gt vh) + 2*(v(sf1)[ilast] gt vh) + (v(sf0)[ilast] gt vh)
++ + 8*(v(sf3)[ilast] gt vh) + 4*(v(sf2)[ilast] gt vh) + 2*(v(sf1)[ilast] gt vh)
++ + (v(sf0)[ilast] gt vh)
   let code = 128*cc + ff
   * DONE rose on the CLK edge 1 ns after grid point idone - 1
   let t_done_us = (time[idone - 1] + 1n)*1e6

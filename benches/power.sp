@@ -1,4 +1,4 @@
-power: whole macro after calibration, core supply power over 100 cycles at c = 0, 15, 16, 17, 31 (row 5)
+power: whole macro after calibration, core supply power over 100 cycles at five codes (row 5)
 * What it does (plan: "Benches and rows" row 5; design review DR-3, DR-11, DR-12):
 *   trng_core on transistors and trng_search (Verilator library in d_cosim) on the 10 MHz bench
 *   clock. The search is skipped with the override: OVR_EN is high while RST_N rises, so the logic
@@ -12,15 +12,17 @@ power: whole macro after calibration, core supply power over 100 cycles at c = 0
 *   so codes near the trip point toggle BIT as in use), so their current is counted.
 * Prints p_c0_uw, p_c15_uw, p_c16_uw, p_c17_uw, p_c31_uw, p_uw (the worst of the five) and
 *   e_bit_fj = p_uw x 100 ns (energy a bit at 10 Mb/s), the code each segment held (code_cN,
-*   read back from the logic, = 128 c + 64) and the ones fraction of BIT over each window.
+*   read back from the logic, = 128 c + 64) and ones_cN, the share of each window with BIT high
+*   (the ones fraction: whether BIT toggles at that code, which costs the sense latch energy).
 * Not counted: the search logic, which runs in d_cosim and draws no supply current (DR-11; its
 *   idle share is a separate pending item until its netlist of kit cells is simulated); the bench
 *   clock's charge into the CLK pin (an input, ~1 fF); the code lines' gate charge (static here).
 * Segment s (s = 0..4) starts at t_s = 111 s periods. CLK rising edges at m*100 ns + 1 ns.
 *   RST_N low from t_s + 50 ns (segment 0: from 0) to t_s + 250 ns; OVR_C changes at t_s + 100 ns
 *   while RST_N is low; the override is applied on the edge at t_s + 501 ns; the power window
-*   runs from t_s + 0.99 us to t_s + 10.99 us (11 ns before a CLK rising edge, a quiet instant: the
-*   latch resolved, BIT settled; the window holds 100 whole cycles); the next segment's reset follows.
+*   runs from t_s + 1.001 us to t_s + 11.001 us: from the start of a CLK rising edge (a breakpoint
+*   of the clock source, so a time point lies on it) over 100 whole cycles; the next segment's
+*   reset follows.
 * Tolerances: ngspice defaults (reltol 1e-3, abstol 1e-12, vntol 1e-6, trtol 7), method gear,
 *   time step at most 50 ps (set by tmax): the supply charge is an integral, so it needs no finer
 *   step than the waveform it integrates.
@@ -137,6 +139,8 @@ tran 100n $&tstop_c 0 50p
 let vs = v(vdd)[0]
 let vh = 0.5*vs
 let p_uw = 0
+* BIT as 0/1, for the ones fraction of each window
+let bhi = v(bit) gt vh
 let codes_ok = 1
 let cvals = vector(5)
 let cvals[0] = 0
@@ -148,10 +152,10 @@ let cvals[4] = 31
 set uw_sfx = "_uw"
 let s = 0
 while s lt 5
-  let t_a = s*tseg_c + 10*tper_c - 10n
+  let t_a = s*tseg_c + 10*tper_c + 1n
   let t_b = t_a + 100*tper_c
   meas tran q_win integ i(vdd) from=$&t_a to=$&t_b
-  meas tran ones_win avg v(bit) from=$&t_a to=$&t_b
+  meas tran ones_win avg bhi from=$&t_a to=$&t_b
   meas tran rdy find v(ready) at=$&t_a
   meas tran k4 find v(c4) at=$&t_a
   meas tran k3 find v(c3) at=$&t_a
@@ -176,7 +180,7 @@ while s lt 5
     let codes_ok = 0
   end
   let p_seg = -q_win*vs/(100*tper_c)*1e6
-  let ones_seg = ones_win/vs
+  let ones_seg = ones_win
   echo "p_c$&cnow$uw_sfx = $&p_seg"
   echo "code_c$&cnow = $&code_rb"
   echo "ones_c$&cnow = $&ones_seg"
@@ -193,7 +197,8 @@ if codes_ok eq 1
 else
   echo "error: a segment did not hold its override code with READY high; p_uw not printed"
 end
-echo "note: the search logic runs in d_cosim and draws no supply current, so its share is not in p_uw (DR-11, listed separately)"
+echo "note: the search logic runs in d_cosim and draws no supply current: its share is not in p_uw"
+echo "note: (DR-11; listed separately until its netlist of kit cells is simulated)"
 let wall_s = `date +%s` - wall_t0
 echo "wall_s = $&wall_s"
 .endc

@@ -49,8 +49,10 @@ let okall = 1
 let tint = 0
 let tcq = 0
 let s = 0
-* worst |offset| of trng_saff over its 20-sample mismatch run at ss_cold (saff_offset bench)
-let vos = 10e-3
+* worst |offset| of trng_saff over its 20-sample mismatch run at ss_cold (saff_offset bench,
+* runs/saff_offset.ss_cold.mismatch.txt): 52.6 mV at a 0.9 V common mode, 78.3 mV at 1.2 V;
+* the larger, rounded up
+let vos = 80e-3
 * --- 1. trip point at mid code after each previous bit: two cycles a run, the first forced to the
 * opposite of the sign s at trip - s*5 mV, the second at the start being tried; the difference of
 * the two trips is the latch's memory of the previous bit (printed as memory_mv)

@@ -4,9 +4,9 @@ trim: coarse and fine trim of the whole core, trips by two-point interpolation (
 *   and at every fine code F = 0..127 with the coarse code at mid.
 * Trip point: the start dV = V(VPA) - V(VPB) for which V(A) - V(B) is zero at a fixed early time
 * after release, where the latch is still linear in dV. Two runs at est -+ del give the zero by
-* linear interpolation. The coarse cases are first bracketed by bisection on the sign of the
-* difference; the first fine code is found in passes at an earlier time (gain ~3) then the later
-* one (gain ~10); each later fine code starts from the previous code's trip (one step away).
+* linear interpolation. The coarse cases and the first fine code are first bracketed by bisection
+* on the sign of the difference; each later fine code starts from the trip extrapolated from the
+* two codes before it.
 * Trim shift s(code) = trip(mid) - trip(code); reach_pos = s(31, 127), reach_neg = -s(0, 0)
 * (a magnitude); a fine step is s(16, F+1) - s(16, F).
 * Tolerances: reltol 1e-4, vntol 1e-7 (0.1 uV), transient step at most 10 ps; the design review's
@@ -169,15 +169,15 @@ while n < 131
   alter VF4 dc = vd*g4
   alter VF5 dc = vd*g5
   alter VF6 dc = vd*g6
-* the three coarse cases start with a bisection on the sign of V(A) - V(B) at the later time
-* (-200 to +200 mV, 9 halvings, robust however far the trip is), then one two-run pass; the first
-* fine code takes three two-run passes from the mid trip; every later fine code takes one run at
-* the previous trip, corrected by the gain of the last two-run pass (the trip moves by about one
-* fine step, so the latch is deep in its linear range there)
+* the three coarse cases and the first fine code start with a bisection on the sign of
+* V(A) - V(B) at the later time (-200 to +200 mV, 9 halvings, robust however far the trip is),
+* then one two-run pass, which also gives the latch's gain there; every later fine code takes one
+* run at the trip extrapolated from the two codes before, corrected by that gain (the prediction
+* is within a few uV, so the latch is deep in its linear range and the gain's error does not grow)
   let npass = 3
   let del = 2e-3
   let pass = 0
-  if n lt 3
+  if n lt 4
     let lo = -0.2
     let hi = 0.2
     let it = 0
@@ -201,10 +201,10 @@ while n < 131
     let del = 0.5e-3
     let pass = 2
   end
-  if n eq 3
-    let est = trips[0]
-  end
   if n gt 3
+    if n gt 4
+      let est = 2*trips[n - 1] - trips[n - 2]
+    end
     alter Vpa dc = vd + const.est/2
     alter Vpb dc = vd - const.est/2
     tran $tstep $tss 0 $tstep

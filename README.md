@@ -99,7 +99,17 @@ amplifier's offset, pull-ups that act only after the decision) are in doc/design
 
 ## Energy against the plan's budget lines
 
-ENERGY_TABLE
+Energy per bit of each block at typical (tt, 1.8 V, 27 C, 10 MHz), mid code with the bit
+toggling, each block on its own supply: `runs/energy.sp`, schematic, output in
+`runs/energy.tt.txt`. The search logic is not included (it runs in d_cosim; DR-11, pending).
+
+| block | plan's line | measured | against the line |
+|---|---|---|---|
+| latch, trim legs, tail (with the precharge rails and all static bias) | 100 fJ | 263 fJ | +163 %: see notes/failures.md |
+| two delay cells | 120 fJ | 59 fJ | within |
+| clock generator incl. the PRD delay | 80 fJ | 107 fJ | +34 %: see notes/failures.md |
+| sense amplifier + SR latch | 40 fJ | 36 fJ | within |
+| total | 390 fJ (3.9 uW) | 465 fJ (4.65 uW) | +19 % |
 
 ## CI time
 

@@ -115,3 +115,16 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
 ## ngspice control language
 - `let x = a > b` is read as a redirect to a file named b, not a comparison (several trips read
   as 0 until found). Fix: `gt`, `lt`, `eq` in every deck.
+
+## Energy over the plan's lines (latch 263 fJ against 100 fJ, clock generator 107 fJ against 80 fJ)
+- Latch, legs and tail (runs/energy.sp, tt): about 87 fJ to recharge the losing node (27 fF
+  against the plan's 12 fF), 47 fJ for the tail node, which floats up to VDD - Vt during precharge
+  and is discharged every cycle, 20 fJ for the winner's dip, 14 fJ of tail current through the
+  precharge switches while EVAL leads the release, and ~50 fJ of static bias (three branches of
+  0.02 to 0.13 uA). Cause of the largest parts: the node capacitance (pair gates sized for
+  matching, the trim's cut-offs and inverter, the sense amplifier's wider pair) and the tail node.
+  Not mended in this first cut: a smaller pair, a tail node held near its working level, and
+  halved bias currents are the open steps.
+- Clock generator: the slow JB edge (L = 3 PMOS, for EVAL's lead over the release) drives the PRD
+  NOR gate slowly and costs ~28 fJ of crowbar current. Not mended yet: sharpen it with a minimum
+  inverter pair before the NOR.
