@@ -11,8 +11,8 @@ resolve: from 10 uV off the trip point, the shortest release-to-sense time that 
 *     difference at the sense instant already exceeds the sense amplifier's worst offset
 *     (VOS_SA, from its own mismatch runs) with the right sign, so an amplifier with that offset
 *     against the right bit would still read it right;
-*  3. t_valid = (sense-pulse rise - release) at that low time, plus the sense-to-BIT delay; the
-*     worse of the two signs is printed. Release is B's precharge gate crossing VDD/2 (A's is the
+*  3. t_valid = (sense-pulse rise - release) at that low time, plus the sense-to-BIT delay of that
+*     same run; the worse of the two signs is printed; a sign with no passing low time prints none. Release is B's precharge gate crossing VDD/2 (A's is the
 *     same at F = 64); sense is CKS crossing VDD/2; BIT crossing VDD/2 ends the delay.
 * Tolerances: reltol 1e-4, vntol 1e-7, step at most 10 ps near the decision (tmax 10 ps).
 .include cells/trng_core.spice
@@ -46,6 +46,10 @@ let pass = 0
 let half = 0
 let ok = 0
 let okall = 1
+let tbest = 0
+let tcqbest = 0
+let passed = 0
+let tbq = 0
 let tint = 0
 let tcq = 0
 let s = 0
@@ -131,6 +135,7 @@ while k < 2
   alter @Vdm[pwl] = [ 0 $&vpre 75n $&vpre 76n $&vfin 1 $&vfin ]
   let lo = 2e-9
   let hi = 50e-9
+  let passed = 0
   let it = 0
   while it < 9
     setplot const
@@ -141,49 +146,35 @@ while k < 2
     let e1 = 100.5e-9
     let e2 = tr2 + 0.2e-9
     alter @Vclk[pwl] = [ 0 $&vd 0.3n $&vd 0.5n 0 50.3n 0 50.5n $&vd 100.3n $&vd $&e1 0 $&tr2 0 $&e2 $&vd 1 $&vd ]
+    let tbq = tend - 0.5e-9
     set tes = "$&tend"
+    set tbs = "$&tbq"
     tran 10p $tes 0 10p
     meas tran trl when v(xc.prb_n)=$hs rise=2
     meas tran tck when v(xc.cks)=$hs rise=2
     set tcks = "$&tck"
     meas tran ab find v(xc.a) at=$tcks
     meas tran bb find v(xc.b) at=$tcks
-    meas tran bitv find v(bit) at=$tes
+    meas tran bitv find v(bit) at=$tbs
+    meas tran tbit when v(bit)=$hs cross=last
     let const.ok = ((bitv gt const.half) eq (const.s gt 0))*((const.s*(ab - bb)) gt const.vos)
     let const.tint = tck - trl
+    let const.tcq = tbit - tck
     setplot const
     if ok gt 0.5
       let hi = tl
       let tbest = tint
+      let tcqbest = tcq
+      let passed = 1
     else
       let lo = tl
     end
     let it = it + 1
   end
-* sense-to-BIT delay at the last passing low time
-  let tl = hi
-  let tr2 = 100.3e-9 + tl
-  let tend = tr2 + 8e-9
-  let e1 = 100.5e-9
-  let e2 = tr2 + 0.2e-9
-  alter @Vclk[pwl] = [ 0 $&vd 0.3n $&vd 0.5n 0 50.3n 0 50.5n $&vd 100.3n $&vd $&e1 0 $&tr2 0 $&e2 $&vd 1 $&vd ]
-  set tes = "$&tend"
-  tran 10p $tes 0 10p
-  meas tran trl when v(xc.prb_n)=$hs rise=2
-  meas tran tck when v(xc.cks)=$hs rise=2
-  meas tran tbit when v(bit)=$hs cross=last
-  set tcks = "$&tck"
-  meas tran ab find v(xc.a) at=$tcks
-  meas tran bb find v(xc.b) at=$tcks
-  meas tran bitv find v(bit) at=$tes
-  let const.ok = ((bitv gt const.half) eq (const.s gt 0))*((const.s*(ab - bb)) gt const.vos)
-  let const.tint = tck - trl
-  let const.tcq = tbit - tck
-  setplot const
-  let tv[k] = tint + tcq
-  let okall = okall*ok
-  let tcq_ps = tcq*1e12
-  let tint_ns = tint*1e9
+  let tv[k] = tbest + tcqbest
+  let okall = okall*passed
+  let tcq_ps = tcqbest*1e12
+  let tint_ns = tbest*1e9
   echo "sign $&s: release-to-sense $&tint_ns ns, sense-to-BIT $&tcq_ps ps"
   let k = k + 1
 end

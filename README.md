@@ -82,17 +82,17 @@ state today. Runs under `runs/` are made by `make runs` (outside CI); benches ar
 |---|---|---|
 | DR-1 row 3 measured the clock phase | `benches/resolve.sp`: bench clock's low time bisected at trip +- 10 uV, the bit forced opposite the cycle before, the trip taken after that bit, and the sense amplifier's worst offset required at the sense instant | bench in CI at ss_cold; figure in the results table |
 | DR-2 fine step not buildable as budgeted | `benches/delay.sp` (step, monotonic, energy) at three corners, `runs/delay.*.txt`; the core's fine steps in `benches/trim.sp` | diode DAC, delay proportional to the code; core fine steps in the results table; its ~1 us settling needs WIN >= 3 (pending) |
-| DR-3 legs inert, burning power after resolution | `runs/legs.sp`: VDD current 15 ns after release at k = +15 and -15, each winner, against mid code | extra current 1 to 2 nA (schematic, tt): no leg conducts after resolution |
+| DR-3 legs inert, burning power after resolution | `runs/legs.sp`: VDD current 15 ns after release at k = +15 and -15, each winner, against mid code | extra current 2.1 to 2.9 nA over mid code (schematic, tt; `runs/legs.tt.txt`): no leg conducts after resolution |
 | DR-4 node capacitance, mismatch, reach | `benches/noise.sp` prints the node capacitance; `runs/trip_mid.sp` with 20 mismatch samples gives the untrimmed offset's spread | node 27 fF against the plan's 12 fF line (noise row still met); spread in `runs/trip_mid.tt.mismatch.txt` |
 | DR-5 model form and a sweep that cannot fail | the model, parameters from block runs, compared at every code with full-core trips | not built (pending) |
 | DR-6 CI budget | one trim sweep a corner, two-point trips, one run a fine code, wall times logged | CI time below |
 | DR-7 override against the gated clock | synchroniser and applied flop on the ungated clock in `rtl/trng_search.sv`; search_tb and the Icarus reset test | RTL built; the benches are not (pending) |
 | DR-8 small windows fail by chance | function rows at WIN = 5 with seeded trrandom noise held one period, sigma checked in the bench | in CI; the model's table of failure rate against WIN is pending |
-| DR-9 delay cells spanning the gap | `runs/margin.sp`: EVAL rise to the earlier release at F = 0, three corners | 1.35 / 2.37 / 0.89 ns at tt / ss_cold / ff_hot (schematic) |
+| DR-9 delay cells spanning the gap | `runs/margin.sp`: EVAL rise to the earlier release at F = 0, three corners | 1.90 / 4.41 / 1.09 ns at tt / ss_cold / ff_hot (schematic; `runs/margin.*.txt`) |
 | DR-10 BIT captured at the release | every flop on CLK rising; BIT's hold margin is a flow constraint | RTL built; flow pending |
 | DR-11 power bench blind to the logic | the logic's netlist as transistors in the power bench | pending: d_cosim draws no current |
 | DR-12 power depends on the code | `benches/power.sp`: worst of c = 0, 15, 16, 17, 31 at F = 64 | in CI at tt |
-| DR-13 timing resolution at ngspice's tolerance | `runs/trip_mid.sp`: a trip one fine step from mid, with the time step halved | in `runs/trip_mid.tt.txt` |
+| DR-13 timing resolution at ngspice's tolerance | `runs/trip_mid.sp`: a trip one fine step from mid, with the time step halved | trip at F = 65: -0.13411 mV at 10 ps, -0.13414 mV at 5 ps, shift 0.00003 mV (schematic, tt; `runs/trip_mid.tt.txt`) |
 
 The second review's cases (entropy scored from the ones fraction, row 3 without the sense
 amplifier's offset, pull-ups that act only after the decision) are in doc/design_review.rst.
