@@ -1,204 +1,7 @@
 macro_tt: whole macro, power-up search at WIN = 5 in d_cosim, then 1024 bits (function, typical)
-* What it does (plan: "One cycle", "Trim and search", "Benches and rows" row "function, typical";
-* design review DR-8, DR-10):
-*   trng_core on transistors and trng_search (Verilator library in d_cosim) power up together on
-*   a 10 MHz bench clock; RST_N rises after three CLK rising edges; the search runs at WIN = 5
-*   (W = 63 votes a step, 12 steps) with OVR_EN = 0; after DONE the stream runs on at the
-*   searched code. The deck writes, in its run folder:
-*     bits.txt   the bits after the search, one 0/1 a line, BIT sampled once a cycle just before
-*                CLK rises (the instant the logic samples it); the first is the first bit made
-*                at the searched code (the bit sampled on the edge after DONE rose is still from
-*                the last trial code and is left out)
-*     macro.txt  done, t_done_us (the CLK edge on which DONE rose), code ({c, F} = 128 c + F),
-*                code_c, code_f, bits_asked
-*   and the post script (entropy of each bit given the previous one) prints the figures.
-* Noise: transient device noise is silent, so one seeded Gaussian trrandom source n of 0.7 mV
-*   sigma, held one period and stepping 25 ns after each CLK rising edge (mid-precharge, far from
-*   the release), moves the precharge rails apart: VPA = VDD + n/2, VPB = VDD - n/2 (two
-*   controlled sources from the one n, so the start difference is exactly n and the common mode
-*   stays at VDD). The deck prints noise_sigma_mv, the sigma of n over the samples it took.
-* Links: CLK through 1 kohm with 200 ps edges; the logic's code outputs through dac_bridges
-*   (0..VDD, 150 ps edges) and 1 kohm each to the core's code pins; BIT from the core through an
-*   adc_bridge to the logic. Bridge and d_cosim delays are set (XSPICE defaults to 1 ns).
-* Sampling: ".options interp" stores the results only on the 100 ns grid of the tran step, which
-*   keeps memory flat over ~1800 cycles. CLK rising edges are at m*100 ns + 1 ns, so grid point m
-*   lies 1 ns before edge m: BIT there holds the value the logic samples on edge m (BIT changes
-*   only after the sense pulse that follows the edge), and n there holds the value that acted at
-*   the release of cycle m - 1.
-* Tolerances: ngspice defaults (reltol 1e-3, abstol 1e-12, vntol 1e-6, trtol 7), method gear, no
-*   time-step limit (the step is set by truncation error and breakpoints; tmax defaults to the
-*   100 ns tran step). Checked on the core at a fixed code with a staircase of the start difference
-*   in 25 to 50 uV steps, up then down (trip after a 0 and after a 1): a 50 ps limit moved each
-*   trip by at most one staircase step (0.05 mV tt, 0.025 mV ss_cold and ff_hot), 25 ps gave
-*   the same trips as 50 ps (tt), and a cycle took ~8x longer; against 0.7 mV of noise that is
-*   negligible, and the search trims a fixed numerical shift of the trip away with the real
-*   offset. Re-run that check when a leaf cell changes how its release edges are made.
-* Run time: calibration ends on edge 773 (77.3 us), the last bit is sampled on edge 1798.
-
-.include cells/trng_core.spice
-.options method=gear interp
-
-* ---------------------------------------------------------------- bench settings
-.param win = 5
+* Plan: "One cycle", "Trim and search", "Benches and rows" row "function, typical"; design review
+* DR-8, DR-10. The deck's body (what it does, links, noise, sampling, tolerances) is in
+* benches/macro_body.inc, shared with benches/macro.sp.
 .param nbits = 1024
-* bench clock period; first CLK rising edge at 1 ns, edge m at m*tper + 1 ns
-.param tper = 100n
-* RST_N rises between edges 2 and 3: the search starts on the third edge after it (edge 5)
-.param trst = 250n
-* DONE rises on edge m_done = 2 + 3 + 12 (W + 1), W + 1 = 2^(WIN+1)
-.param m_done = {5 + 12*pow(2, win + 1)}
-* grid point m_done + 1 is the first with DONE high, m_done + 2 the first fresh bit; stop two
-* grid points after the last bit asked for
-.param tstop = {tper*(m_done + nbits + 3)}
-* WIN as three static straps
-.param win_b2 = {floor(win/4)}
-.param win_b1 = {floor(win/2) - 2*floor(win/4)}
-.param win_b0 = {win - 2*floor(win/2)}
-.param sigma_n = 0.7m
-.csparam tstop_c = {tstop}
-.csparam nbits_c = {nbits}
-
-* ---------------------------------------------------------------- supplies and noise
 Vdd vdd 0 {vdd}
-* n: one Gaussian draw a period (trrandom repeats under .option seed), first draw 25 ns after
-* edge 0; 0 V before it
-Vn n 0 dc 0 trrandom(2 {tper} 26n {sigma_n} 0)
-* precharge rails: VPA = VDD + n/2, VPB = VDD - n/2; their current is drawn through Vdd
-Epa vpa vdd n 0 0.5
-Epb vpb vdd n 0 -0.5
-
-* ---------------------------------------------------------------- bench clock and straps
-Vclk clk_s 0 PULSE(0 {vdd} 1n 200p 200p 49.8n {tper})
-Rclk clk_s clk 1k
-Cclk clk 0 2f $ estimate: the logic's clock input and wire
-* RST_N: low over edges 0, 1, 2 (Verilator starts its flops at 0; a reset level needs an edge)
-Vrst rst_s 0 PWL(0 0 {trst} 0 {trst + 150p} {vdd})
-Rrst rst_s rst_n 1k
-Crst rst_n 0 2f $ estimate: the logic's reset input and wire
-* WIN straps; OVR_EN, OVR_C and OVR_F tied low
-Vw2 w2_s 0 {vdd*win_b2}
-Rw2 w2_s w2 1k
-Vw1 w1_s 0 {vdd*win_b1}
-Rw1 w1_s w1 1k
-Vw0 w0_s 0 {vdd*win_b0}
-Rw0 w0_s w0 1k
-Rlo lo 0 1k
-
-* ---------------------------------------------------------------- search logic in d_cosim
-* Every bridge delay is set here (XSPICE defaults to 1 ns).
-.model adcb adc_bridge (in_low = {0.5*vdd} in_high = {0.5*vdd} rise_delay = 10p fall_delay = 10p)
-.model dacv dac_bridge (out_low = 0 out_high = {vdd} out_undef = {0.5*vdd} input_load = 1f
-+                       t_rise = 150p t_fall = 150p)
-* din = {OVR_F[6:0], OVR_C[4:0], OVR_EN, WIN[2:0], BIT, RST_N, CLK}; first node is din[18]
-Abr_in [lo lo lo lo lo lo lo  lo lo lo lo lo  lo  w2 w1 w0  bit rst_n clk]
-+      [d18 d17 d16 d15 d14 d13 d12  d11 d10 d9 d8 d7  d6  d5 d4 d3  d2 d1 d0] adcb
-* dout = {CODE[11:7], READY, DONE, F[6:0], DNB[3:0], UPB[3:0], DNA[3:0], UPA[3:0]}, 30 bits
-* (the shim's 31-bit limit; CODE[6:0] is F); first node is dout[29]
-Asearch [d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
-+ [q_c4 q_c3 q_c2 q_c1 q_c0 q_ready q_done q_f6 q_f5 q_f4 q_f3 q_f2 q_f1 q_f0
-+  q_dnb3 q_dnb2 q_dnb1 q_dnb0 q_upb3 q_upb2 q_upb1 q_upb0
-+  q_dna3 q_dna2 q_dna1 q_dna0 q_upa3 q_upa2 q_upa1 q_upa0] null search
-.model search d_cosim (simulation = "$ROOT/build/cosim/trng_search_cosim.so" delay = 100p)
-* the logic's outputs as rail signals: readback lines (c, READY, DONE) unloaded, code lines
-* through 1 kohm to the core's pins
-Abr_out
-+ [q_c4 q_c3 q_c2 q_c1 q_c0 q_ready q_done q_f6 q_f5 q_f4 q_f3 q_f2 q_f1 q_f0
-+  q_dnb3 q_dnb2 q_dnb1 q_dnb0 q_upb3 q_upb2 q_upb1 q_upb0
-+  q_dna3 q_dna2 q_dna1 q_dna0 q_upa3 q_upa2 q_upa1 q_upa0]
-+ [c4 c3 c2 c1 c0 ready done sf6 sf5 sf4 sf3 sf2 sf1 sf0
-+  sdnb3 sdnb2 sdnb1 sdnb0 supb3 supb2 supb1 supb0
-+  sdna3 sdna2 sdna1 sdna0 supa3 supa2 supa1 supa0] dacv
-Rf6 sf6 f6 1k
-Rf5 sf5 f5 1k
-Rf4 sf4 f4 1k
-Rf3 sf3 f3 1k
-Rf2 sf2 f2 1k
-Rf1 sf1 f1 1k
-Rf0 sf0 f0 1k
-Rdnb3 sdnb3 dnb3 1k
-Rdnb2 sdnb2 dnb2 1k
-Rdnb1 sdnb1 dnb1 1k
-Rdnb0 sdnb0 dnb0 1k
-Rupb3 supb3 upb3 1k
-Rupb2 supb2 upb2 1k
-Rupb1 supb1 upb1 1k
-Rupb0 supb0 upb0 1k
-Rdna3 sdna3 dna3 1k
-Rdna2 sdna2 dna2 1k
-Rdna1 sdna1 dna1 1k
-Rdna0 sdna0 dna0 1k
-Rupa3 supa3 upa3 1k
-Rupa2 supa2 upa2 1k
-Rupa1 supa1 upa1 1k
-Rupa0 supa0 upa0 1k
-
-* ---------------------------------------------------------------- the core on transistors
-Xcore clk vpa vpb upa0 upa1 upa2 upa3 dna0 dna1 dna2 dna3 upb0 upb1 upb2 upb3
-+ dnb0 dnb1 dnb2 dnb3 f0 f1 f2 f3 f4 f5 f6 bit vdd 0 trng_core
-Cbit bit 0 2f $ estimate: the logic's BIT input and wire
-Abr_bit [bit] [d2] adcb
-
-.control
-set num_threads=1
-* wall clock at the start, whole seconds (ngspice substitutes the backquoted command)
-let wall_t0 = `date +%s`
-save v(vdd) v(bit) v(n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0)
-+ v(sf6) v(sf5) v(sf4) v(sf3) v(sf2) v(sf1) v(sf0)
-* tran step = the clock period: with interp, one stored point a period, on the grid above
-tran 100n $&tstop_c
-let vh = 0.5*v(vdd)[0]
-let npts = length(time)
-* first grid point with DONE high
-let idone = -1
-let i = 0
-while i lt npts
-  if v(done)[i] gt vh
-    let idone = i
-    break
-  end
-  let i = i + 1
-end
-shell rm -f bits.txt macro.txt
-if idone lt 0
-  echo "done = 0" > macro.txt
-  echo "bits_asked = $&nbits_c" >> macro.txt
-  echo "done = 0"
-else
-  let ilast = npts - 1
-  let cc = 16*(v(c4)[ilast] gt vh) + 8*(v(c3)[ilast] gt vh) + 4*(v(c2)[ilast] gt vh)
-+ + 2*(v(c1)[ilast] gt vh) + (v(c0)[ilast] gt vh)
-  let ff = 64*(v(sf6)[ilast] gt vh) + 32*(v(sf5)[ilast] gt vh) + 16*(v(sf4)[ilast] gt vh)
-+ + 8*(v(sf3)[ilast] gt vh) + 4*(v(sf2)[ilast] gt vh) + 2*(v(sf1)[ilast] gt vh)
-+ + (v(sf0)[ilast] gt vh)
-  let code = 128*cc + ff
-  * DONE rose on the CLK edge 1 ns after grid point idone - 1
-  let t_done_us = (time[idone - 1] + 1n)*1e6
-  echo "done = 1" > macro.txt
-  echo "t_done_us = $&t_done_us" >> macro.txt
-  echo "code = $&code" >> macro.txt
-  echo "code_c = $&cc" >> macro.txt
-  echo "code_f = $&ff" >> macro.txt
-  echo "bits_asked = $&nbits_c" >> macro.txt
-  * the bits at the searched code: grid points idone + 1 .. idone + nbits
-  let k = idone + 1
-  let kend = idone + nbits_c
-  if kend gt ilast
-    let kend = ilast
-  end
-  while k le kend
-    let b = v(bit)[k] gt vh
-    echo "$&b" >> bits.txt
-    let k = k + 1
-  end
-end
-* sigma of the noise over every grid point after its first draw (one sample a draw)
-let nn = v(n)[1, npts - 1]
-let nmu = mean(nn)
-let noise_sigma_mv = 1e3*sqrt(mean((nn - nmu)*(nn - nmu)))
-let noise_samples = length(nn)
-echo "noise_sigma_mv = $&noise_sigma_mv"
-echo "noise_samples = $&noise_samples"
-let wall_s = `date +%s` - wall_t0
-echo "wall_s = $&wall_s"
-.endc
-.end
+.include benches/macro_body.inc

@@ -35,6 +35,8 @@ Btk TK 0 V = temper
 Rtk TK 0 1meg
 .control
 set num_threads=1
+* wall clock at the start, whole seconds (the backquoted command is run by ngspice)
+let wall_t0 = `date +%s`
 op
 setplot const
 let vd = 0
@@ -69,5 +71,8 @@ let eval_mv = onoise_total*1e3
 echo "eval_mv = $&eval_mv"
 let sigma_mv = sqrt(const.ktc_mv^2 + eval_mv^2)
 echo "sigma_mv = $&sigma_mv"
+setplot const
+let wall_s = `date +%s` - const.wall_t0
+echo "wall_s = $&wall_s"
 .endc
 .end

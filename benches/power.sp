@@ -24,8 +24,9 @@ power: whole macro after calibration, core supply power over 100 cycles at five 
 *   of the clock source, so a time point lies on it) over 100 whole cycles; the next segment's
 *   reset follows.
 * Tolerances: ngspice defaults (reltol 1e-3, abstol 1e-12, vntol 1e-6, trtol 7), method gear,
-*   time step at most 50 ps (set by tmax): the supply charge is an integral, so it needs no finer
-*   step than the waveform it integrates.
+*   the time step left to the truncation-error control (no tmax; every stored point is kept, no
+*   interp): the supply charge is an integral of the waveform the steps follow. With a 50 ps
+*   step limit the run took over 45 minutes and was too long for CI.
 
 .include cells/trng_core.spice
 .options method=gear
@@ -135,7 +136,7 @@ set num_threads=1
 let wall_t0 = `date +%s`
 save i(vdd) v(vdd) v(bit) v(ready) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(sf6) v(sf5) v(sf4) v(sf3) v(sf2) v(sf1) v(sf0)
-tran 100n $&tstop_c 0 50p
+tran 100n $&tstop_c
 let vs = v(vdd)[0]
 let vh = 0.5*vs
 let p_uw = 0

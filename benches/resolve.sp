@@ -33,6 +33,8 @@ XC CLK VPA VPB LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
 Cbit BIT 0 2f $ estimate: the logic's input flop
 .control
 set num_threads=1
+* wall clock at the start, whole seconds (the backquoted command is run by ngspice)
+let wall_t0 = `date +%s`
 save v(xc.a) v(xc.b) v(xc.prb_n) v(xc.cks) v(bit) v(vdd)
 setplot const
 let vd = 0
@@ -186,5 +188,8 @@ else
 end
 let vos_sa_mv = vos*1e3
 echo "vos_sa_mv = $&vos_sa_mv"
+setplot const
+let wall_s = `date +%s` - const.wall_t0
+echo "wall_s = $&wall_s"
 .endc
 .end

@@ -72,6 +72,8 @@ XC CLK VPA VPB UA0 UA1 UA2 UA3 DA0 DA1 DA2 DA3 UB0 UB1 UB2 UB3 DB0 DB1 DB2 DB3
 Cbit BIT 0 2f $ estimate: the logic's input flop
 .control
 set num_threads=1
+* wall clock at the start, whole seconds (the backquoted command is run by ngspice)
+let wall_t0 = `date +%s`
 save v(xc.a) v(xc.b) v(xc.pra_n) v(xc.prb_n) v(vdd)
 * --- release instant (nominal code) sets the two measuring times
 setplot const
@@ -264,5 +266,8 @@ echo "fine_step_min_mv = $&fine_step_min_mv"
 echo "fine_reach_mv = $&fine_reach_mv"
 let tripf = trips*1e3
 print tripf > trim_trips.txt
+setplot const
+let wall_s = `date +%s` - const.wall_t0
+echo "wall_s = $&wall_s"
 .endc
 .end

@@ -113,4 +113,8 @@ toggling, each block on its own supply: `runs/energy.sp`, schematic, output in
 
 ## CI time
 
-CI_TIME
+`.ci/run` on this machine (8 cores), clean clone: CI_WALL. Each bench logs its own wall time
+(`wall_s`) in its run log. The long poles are the function rows (the whole macro through a
+77 us calibration at WIN = 5 and then 1024 or 256 bits), the residual-offset row (a 21 us search
+at WIN = 3 for each of 15 mismatch runs) and the power row (five codes of 100 cycles); the plan's
+30 minutes is not met today.
