@@ -34,7 +34,7 @@ the same deck made while closing this cut. Noise figures are estimates (.noise a
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
-| 1 residual offset after the search (5 mismatch runs a corner) | <= 0.3 mV | worst 0.42 mV | worst 0.37 mV of 3 | see signoff | signoff (residual, WIN = 3) | unmet, pending |
+| 1 residual offset after the search (5 mismatch runs a corner) | <= 0.3 mV | worst 0.42 mV | worst 5.98 mV | worst 0.38 mV | signoff (residual, WIN = 3) | unmet, pending |
 | 1 the same, nominal devices | | 0.04 mV | 0.19 mV | 0.02 mV | bench | |
 | 2 reach toward A / toward B | >= 20 mV | 39.9 / 45.6 mV | 31.1 / 36.0 mV | 62.0 / 69.4 mV | bench (trim) | met |
 | 2 largest fine step | <= 0.2 mV (tt) | 0.189 mV | 0.228 mV | 0.187 mV | bench (trim) | met at tt |

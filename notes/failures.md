@@ -68,10 +68,11 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
   fingers onto VP instead settled no faster (the switching kicked VN) and had uneven steps.
 - Fix for now: the search needs WIN >= 3 (16 cycles, 1.6 us a step), stated in the datasheet; row 1
   runs at WIN = 3 and measures 1 us after DONE. Nominal devices then leave 0.04 / 0.19 / 0.02 mV
-  at tt / ss_cold / ff_hot, but with mismatch (CI's 15 runs) some runs end 3 fine codes off
-  (0.42 mV at tt, 0.37 mV at ss_cold; the four measuring cycles agree within 0.004 mV, so the
-  code itself is off, not the measurement): 1.6 us a step is still too short for the large fine
-  steps of the search. Open: a DAC that settles within a cycle (row 1 stays unmet until then).
+  at tt / ss_cold / ff_hot, but with mismatch (CI's 15 runs) several runs end fine codes off
+  (0.42 mV at tt, 0.38 mV at ff_hot, 5.98 mV at ss_cold sample 5, which ended at F = 31 with the
+  trip still 6 mV away; the four measuring cycles agree within 0.01 mV, so the code itself is
+  off, not the measurement): 1.6 us a step is too short for the search's large fine steps,
+  more so at ss_cold. Open: a DAC that settles within a cycle (row 1 stays unmet until then).
 
 ## Sense amplifier offset of ~100 mV
 - Failure: worst |offset| of the StrongARM over 20 samples was 99 mV (sigma 49 mV) at a 0.9 V
