@@ -28,24 +28,25 @@ yet): it calibrates itself and makes bits at typical; the state of every row is 
 ## Results
 
 Every figure is from a schematic simulation (no block is drawn yet): SKY130 models, junction areas
-given, estimated wire loads. "signoff" figures are from `signoff run signoff/trng.toml` on a clean
-clone (CI's run); "bench" figures are from `signoff sim signoff/trng.toml BENCH --corner C` runs of
+given, estimated wire loads. "signoff" figures are from `signoff run signoff/trng.toml` in a
+clean clone (`.ci/run`) of commit 311a366, whose cells and benches are those of this commit (later
+commits changed only the pending list, documents and comments); "bench" figures are from `signoff sim signoff/trng.toml BENCH --corner C` runs of
 the same deck made while closing this cut. Noise figures are estimates (.noise and kT/C).
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
 | 1 residual offset after the search (5 mismatch runs a corner) | <= 0.3 mV | worst 0.42 mV | worst 5.98 mV | worst 0.38 mV | signoff (residual, WIN = 3) | unmet, pending |
 | 1 the same, nominal devices | | 0.04 mV | 0.19 mV | 0.02 mV | bench | |
-| 2 reach toward A / toward B | >= 20 mV | 39.9 / 45.6 mV | 31.1 / 36.0 mV | 62.0 / 69.4 mV | bench (trim) | met |
-| 2 largest fine step | <= 0.2 mV (tt) | 0.189 mV | 0.228 mV | 0.187 mV | bench (trim) | met at tt |
-| 2 smallest fine step (monotonic) | >= 0 | 0.106 mV | 0.138 mV | 0.084 mV | bench (trim) | met |
-| 3 valid from 10 uV, incl. the sense amplifier's 80 mV worst offset | <= 20 ns | | 7.71 ns | | bench (resolve) | met |
-| 4 differential noise at the decision (estimate) | >= 0.7 mV | 0.99 mV | 0.90 mV | 1.15 mV | bench (noise) | met |
-| 5 power after the search, worst of c = 0, 15, 16, 17, 31 (core only) | <= 5 uW | 4.61 uW | | | bench (power, 50 ps step) | met; the logic's share is pending |
-| 5 energy per bit (stretch) | 200 fJ | 461 fJ | | | bench (power) | stretch, unmet |
+| 2 reach toward A / toward B | >= 20 mV | 39.9 / 45.6 mV | 31.1 / 36.0 mV | 62.0 / 69.4 mV | signoff (trim) | met |
+| 2 largest fine step | <= 0.2 mV (tt) | 0.189 mV | 0.228 mV | 0.186 mV | signoff (trim) | met at tt |
+| 2 smallest fine step (monotonic) | >= 0 | 0.106 mV | 0.138 mV | 0.084 mV | signoff (trim) | met |
+| 3 valid from 10 uV, incl. the sense amplifier's 80 mV worst offset | <= 20 ns | | 7.71 ns | | signoff (resolve) | met |
+| 4 differential noise at the decision (estimate) | >= 0.7 mV | 0.99 mV | 0.88 mV | 1.12 mV | signoff (noise) | met |
+| 5 power after the search, worst of c = 0, 15, 16, 17, 31 (core only) | <= 5 uW | 4.61 uW | | | signoff (power) | met; the logic's share is pending |
+| 5 energy per bit (stretch) | 200 fJ | 461 fJ | | | signoff (power) | stretch, unmet |
 | 6 model entropy / agreement | >= 0.90 / <= 0.2 mV | | | | | model not built, pending |
 | function, typical: entropy of 1024 bits given the previous bit | >= 0.90 | 0.9997 | | | bench (macro_tt) | met |
-| function, every corner: 256 bits | >= 0.90 | | 0.9971 | | bench (macro) | see signoff |
+| function, every corner: 256 bits | >= 0.90 | 0.9974 | 0.9971 | 0.9967 | signoff (macro) | met |
 
 Other figures (schematic, tt unless named): node capacitance 27 fF (plan 12 fF); untrimmed offset
 sigma 8.1 mV over 20 mismatch samples (plan <= 10 mV); memory of the last bit 0.003 mV at ss_cold
