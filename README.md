@@ -40,7 +40,7 @@ the same deck made while closing this cut. Noise figures are estimates (.noise a
 | 2 reach toward A / toward B | >= 20 mV | 39.9 / 45.6 mV | 31.1 / 36.0 mV | 62.0 / 69.4 mV | signoff (trim) | met |
 | 2 largest fine step | <= 0.2 mV (tt) | 0.189 mV | 0.228 mV | 0.186 mV | signoff (trim) | met at tt |
 | 2 smallest fine step (monotonic) | >= 0 | 0.106 mV | 0.138 mV | 0.084 mV | signoff (trim) | met |
-| 3 valid from 10 uV, incl. the sense amplifier's 80 mV worst offset | <= 20 ns | | 7.71 ns | | signoff (resolve) | met |
+| 3 valid from 10 uV, incl. the sense amplifier's 80 mV worst offset | <= 20 ns | | 7.71 ns | | bench (resolve); in signoff's run one bisection transient aborted and voided it | pending |
 | 4 differential noise at the decision (estimate) | >= 0.7 mV | 0.99 mV | 0.88 mV | 1.12 mV | signoff (noise) | met |
 | 5 power after the search, worst of c = 0, 15, 16, 17, 31 (core only) | <= 5 uW | 4.61 uW | | | signoff (power) | met; the logic's share is pending |
 | 5 energy per bit (stretch) | 200 fJ | 461 fJ | | | signoff (power) | stretch, unmet |

@@ -133,3 +133,12 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
 - Clock generator: the slow JB edge (L = 3 PMOS, for EVAL's lead over the release) drives the PRD
   NOR gate slowly and costs ~28 fJ of crowbar current. Not mended yet: sharpen it with a minimum
   inverter pair before the NOR.
+
+## Resolve bench voided by an aborted transient
+- Failure: in CI's signoff run one of the resolve bench's bisection transients at ss_cold stopped
+  with "timestep too small" at the trim's node ZDA3 (a disabled bit's node between its off enable
+  switch and its current source, held only by that source's leakage), and signoff voids a run
+  with any ngspice error; the deck's own figure was 7.71 ns.
+- Cause: a nearly floating node at the clock edge that ends cycle 2, under reltol 1e-4 and
+  vntol 1e-7. Not mended yet (listed in pending): give the node a defined level or loosen vntol
+  for the bisection runs, then re-run the row.
