@@ -137,7 +137,8 @@ toggling, each block on its own supply: `runs/energy.sp`, schematic, output in
 
 ## CI time
 
-`.ci/run` on this machine (8 cores), clean clone: CI_WALL. Each bench logs its own wall time
+`.ci/run` on this machine (8 cores), clean clone of commit 311a366: the spec group took 3448 s
+(57 min) and the planted fault's three trim sweeps about 15 min more, about 75 min in all. Each bench logs its own wall time
 (`wall_s`) in its run log. The long poles are the function rows (the whole macro through a
 77 us calibration at WIN = 5 and then 1024 or 256 bits), the residual-offset row (a 21 us search
 at WIN = 3 for each of 15 mismatch runs) and the power row (five codes of 100 cycles); the plan's
