@@ -105,7 +105,7 @@ state today. Runs under `runs/` are made by `make runs` (outside CI); benches ar
 | finding | test or run | state today |
 |---|---|---|
 | DR-1 row 3 measured the clock phase | `benches/resolve.sp`: bench clock's low time bisected at trip +- 10 uV, the bit forced opposite the cycle before, the trip taken after that bit, and the sense amplifier's worst offset required at the sense instant | bench in CI at ss_cold; figure in the results table |
-| DR-2 fine step not buildable as budgeted | `benches/delay.sp` (step, monotonic, energy) at three corners, `runs/delay.*.txt`; the core's fine steps in `benches/trim.sp` | diode DAC, delay proportional to the code; core fine steps in the results table; its ~1 us settling needs WIN >= 3 (pending) |
+| DR-2 fine step not buildable as budgeted | `benches/delay.sp` (step, monotonic, energy) at three corners, `runs/delay.*.txt`; the core's fine steps in `benches/trim.sp` | diode DAC, delay proportional to the code; core fine steps in the results table (monotonic at three corners); the cell's own bench fails to find the edge with the final cell (`runs/delay.tt.txt`, pending); its ~1 us settling is pending |
 | DR-3 legs inert, burning power after resolution | `runs/legs.sp`: VDD current 15 ns after release at k = +15 and -15, each winner, against mid code | extra current 2.1 to 2.9 nA over mid code (schematic, tt; `runs/legs.tt.txt`): no leg conducts after resolution |
 | DR-4 node capacitance, mismatch, reach | `benches/noise.sp` prints the node capacitance; `runs/trip_mid.sp` with 20 mismatch samples gives the untrimmed offset's spread | node 27 fF against the plan's 12 fF line (noise row still met); spread in `runs/trip_mid.tt.mismatch.txt` |
 | DR-5 model form and a sweep that cannot fail | the model, parameters from block runs, compared at every code with full-core trips | not built (pending) |
