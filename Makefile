@@ -10,6 +10,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/trng.toml
 
+# the included file's first target must not become the default
+.DEFAULT_GOAL := all
+
 include mk/cosim.mk
 
 .PHONY: all macro check tools unit signoff-run runs clean

@@ -69,67 +69,28 @@ Rrst rst_s rst_n 1k
 Crst rst_n 0 2f $ estimate: the logic's reset input and wire
 * OVR_C[4]: 0 0 1 1 1
 Voc4 oc4_s 0 PWL(0 0 {t2} 0 {t2 + 150p} {vdd})
-Roc4 oc4_s oc4 1k
+Roc4 oc4_s ovr_c4 1k
 * OVR_C[3:1]: 0 1 0 0 1 (three bits, one source)
 Voc3 oc3_s 0 PWL(0 0 {t1} 0 {t1 + 150p} {vdd} {t2} {vdd} {t2 + 150p} 0 {t4} 0 {t4 + 150p} {vdd})
-Roc3 oc3_s oc3 1k
+Roc3 oc3_s ovr_c3 1k
+Eoc2 ovr_c2 0 ovr_c3 0 1
+Eoc1 ovr_c1 0 ovr_c3 0 1
 * OVR_C[0]: 0 1 0 1 1
 Voc0 oc0_s 0 PWL(0 0 {t1} 0 {t1 + 150p} {vdd} {t2} {vdd} {t2 + 150p} 0 {t3} 0 {t3 + 150p} {vdd})
-Roc0 oc0_s oc0 1k
-* OVR_EN high and OVR_F = 64 (OVR_F[6] high); WIN = 5 (unused: no search runs)
-Vhi hi_s 0 {vdd}
-Rhi hi_s hi 1k
-Rlo lo 0 1k
+Roc0 oc0_s ovr_c0 1k
+* OVR_EN high and OVR_F = 64; WIN = 5 (unused: no search runs)
+.param win = 5
+.param ovr_en = 1
+.param ovr_f = 64
 
 * ---------------------------------------------------------------- search logic in d_cosim
-.model adcb adc_bridge (in_low = {0.5*vdd} in_high = {0.5*vdd} rise_delay = 10p fall_delay = 10p)
-.model dacv dac_bridge (out_low = 0 out_high = {vdd} out_undef = {0.5*vdd} input_load = 1f
-+                       t_rise = 150p t_fall = 150p)
-* din = {OVR_F[6:0], OVR_C[4:0], OVR_EN, WIN[2:0], BIT, RST_N, CLK}; first node is din[18]
-Abr_in [hi lo lo lo lo lo lo  oc4 oc3 oc3 oc3 oc0  hi  hi lo hi  bit rst_n clk]
-+      [d18 d17 d16 d15 d14 d13 d12  d11 d10 d9 d8 d7  d6  d5 d4 d3  d2 d1 d0] adcb
-* dout = {CODE[11:7], READY, DONE, F[6:0], DNB[3:0], UPB[3:0], DNA[3:0], UPA[3:0]}
-Asearch [d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
-+ [q_c4 q_c3 q_c2 q_c1 q_c0 q_ready q_done q_f6 q_f5 q_f4 q_f3 q_f2 q_f1 q_f0
-+  q_dnb3 q_dnb2 q_dnb1 q_dnb0 q_upb3 q_upb2 q_upb1 q_upb0
-+  q_dna3 q_dna2 q_dna1 q_dna0 q_upa3 q_upa2 q_upa1 q_upa0] null search
 .model search d_cosim (simulation = "$ROOT/build/cosim/trng_search_cosim.so" delay = 100p)
-Abr_out
-+ [q_c4 q_c3 q_c2 q_c1 q_c0 q_ready q_done q_f6 q_f5 q_f4 q_f3 q_f2 q_f1 q_f0
-+  q_dnb3 q_dnb2 q_dnb1 q_dnb0 q_upb3 q_upb2 q_upb1 q_upb0
-+  q_dna3 q_dna2 q_dna1 q_dna0 q_upa3 q_upa2 q_upa1 q_upa0]
-+ [c4 c3 c2 c1 c0 ready done sf6 sf5 sf4 sf3 sf2 sf1 sf0
-+  sdnb3 sdnb2 sdnb1 sdnb0 supb3 supb2 supb1 supb0
-+  sdna3 sdna2 sdna1 sdna0 supa3 supa2 supa1 supa0] dacv
-Rf6 sf6 f6 1k
-Rf5 sf5 f5 1k
-Rf4 sf4 f4 1k
-Rf3 sf3 f3 1k
-Rf2 sf2 f2 1k
-Rf1 sf1 f1 1k
-Rf0 sf0 f0 1k
-Rdnb3 sdnb3 dnb3 1k
-Rdnb2 sdnb2 dnb2 1k
-Rdnb1 sdnb1 dnb1 1k
-Rdnb0 sdnb0 dnb0 1k
-Rupb3 supb3 upb3 1k
-Rupb2 supb2 upb2 1k
-Rupb1 supb1 upb1 1k
-Rupb0 supb0 upb0 1k
-Rdna3 sdna3 dna3 1k
-Rdna2 sdna2 dna2 1k
-Rdna1 sdna1 dna1 1k
-Rdna0 sdna0 dna0 1k
-Rupa3 supa3 upa3 1k
-Rupa2 supa2 upa2 1k
-Rupa1 supa1 upa1 1k
-Rupa0 supa0 upa0 1k
+.include benches/search_cosim.inc
 
 * ---------------------------------------------------------------- the core on transistors
 Xcore clk vpa vpb upa0 upa1 upa2 upa3 dna0 dna1 dna2 dna3 upb0 upb1 upb2 upb3
 + dnb0 dnb1 dnb2 dnb3 f0 f1 f2 f3 f4 f5 f6 bit vdd 0 trng_core
 Cbit bit 0 2f $ estimate: the logic's BIT input and wire
-Abr_bit [bit] [d2] adcb
 
 .control
 set num_threads=1

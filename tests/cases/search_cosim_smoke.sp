@@ -23,6 +23,7 @@ trng_search through d_cosim: smoke test of the power-up search (not a sign-off b
 
 .param vdd = 1.8
 .param toff = -13.37m
+.csparam vdd_c = {vdd}
 
 * ---------------------------------------------------------------- bench sources
 * 10 MHz, 50% clock, 150 ps edges, 1 kohm source; first rising edge at 50 ns.
@@ -33,46 +34,29 @@ Cclk  clk     0 5f        ; estimate: logic input and wire
 Vrst  rst_s   0 PWL(0 0 230n 0 230.15n {vdd})
 Rrst  rst_s   rst_n 1k
 Crst  rst_n   0 5f        ; estimate
-* WIN = 0, OVR_EN = 0, OVR_C = OVR_F = 0: one grounded node through the same bridge.
-Rlo   lo      0 1k
-
-* Every bridge delay is set here (XSPICE defaults to 1 ns).
-.model adcb adc_bridge (in_low = {0.5*vdd} in_high = {0.5*vdd} rise_delay = 10p fall_delay = 10p)
-.model dacb dac_bridge (out_low = 0 out_high = 1 out_undef = 0.5 input_load = 1f
-+                       t_rise = 10p t_fall = 10p)
-.model dacv dac_bridge (out_low = 0 out_high = {vdd} out_undef = {0.5*vdd} input_load = 1f
-+                       t_rise = 150p t_fall = 150p)
-
-* din = {OVR_F[6:0], OVR_C[4:0], OVR_EN, WIN[2:0], BIT, RST_N, CLK}; the first node of the
-* list is din[18], the last din[0].
-Abr_in [lo lo lo lo lo lo lo  lo lo lo lo lo  lo  lo lo lo  bit rst_n clk]
-+      [d18 d17 d16 d15 d14 d13 d12  d11 d10 d9 d8 d7  d6  d5 d4 d3  d2 d1 d0] adcb
+* WIN = 0, OVR_EN = 0, OVR_C = OVR_F = 0.
+.param win = 0
+.param ovr_en = 0
+.param ovr_f = 0
+Voc4  ovr_c4  0 0
+Voc3  ovr_c3  0 0
+Voc2  ovr_c2  0 0
+Voc1  ovr_c1  0 0
+Voc0  ovr_c0  0 0
 
 * ---------------------------------------------------------------- logic under test
-* dout = {CODE[11:7], READY, DONE, F[6:0], DNB[3:0], UPB[3:0], DNA[3:0], UPA[3:0]}, 30 bits
-* (CODE[6:0] is F); the first node of the list is dout[29], the last dout[0].
-Asearch [d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
-+ [q_c4 q_c3 q_c2 q_c1 q_c0 q_ready q_done q_f6 q_f5 q_f4 q_f3 q_f2 q_f1 q_f0
-+  q_dnb3 q_dnb2 q_dnb1 q_dnb0 q_upb3 q_upb2 q_upb1 q_upb0
-+  q_dna3 q_dna2 q_dna1 q_dna0 q_upa3 q_upa2 q_upa1 q_upa0] null search
+* The library by its path from the project root: this deck runs in plain ngspice, where $ROOT
+* is not set.
 .model search d_cosim (simulation = "build/cosim/trng_search_cosim.so" delay = 100p)
-
-* Outputs as 0/1 V numbers for the fake map and the readout.
-Abr_out
-+ [q_c4 q_c3 q_c2 q_c1 q_c0 q_ready q_done q_f6 q_f5 q_f4 q_f3 q_f2 q_f1 q_f0
-+  q_dnb3 q_dnb2 q_dnb1 q_dnb0 q_upb3 q_upb2 q_upb1 q_upb0
-+  q_dna3 q_dna2 q_dna1 q_dna0 q_upa3 q_upa2 q_upa1 q_upa0]
-+ [c4 c3 c2 c1 c0 ready done f6 f5 f4 f3 f2 f1 f0
-+  dnb3 dnb2 dnb1 dnb0 upb3 upb2 upb1 upb0
-+  dna3 dna2 dna1 dna0 upa3 upa2 upa1 upa0] dacb
+.include benches/search_cosim.inc
 
 * ---------------------------------------------------------------- fake latch and sense
-Btrim trim 0 V = 1.5m * ( 8*v(upa3) + 4*v(upa2) + 2*v(upa1) + v(upa0)
+Btrim trim 0 V = {1.5m/vdd} * ( 8*v(upa3) + 4*v(upa2) + 2*v(upa1) + v(upa0)
 +                       + 8*v(dnb3) + 4*v(dnb2) + 2*v(dnb1) + v(dnb0)
 +                       - 8*v(upb3) - 4*v(upb2) - 2*v(upb1) - v(upb0)
 +                       - 8*v(dna3) - 4*v(dna2) - 2*v(dna1) - v(dna0) )
-+              + 0.15m * ( 64*v(f6) + 32*v(f5) + 16*v(f4) + 8*v(f3) + 4*v(f2) + 2*v(f1) + v(f0)
-+                        - 64 )
++              + {0.15m/vdd} * ( 64*v(f6) + 32*v(f5) + 16*v(f4) + 8*v(f3) + 4*v(f2) + 2*v(f1) + v(f0)
++                        - {64*vdd} )
 Bwin  awin 0 V = v(trim) - {toff}
 .model cmpb adc_bridge (in_low = 0 in_high = 0 rise_delay = 10p fall_delay = 10p)
 Acmp  [awin] [a_wins] cmpb
@@ -94,17 +78,21 @@ set num_threads = 1
 tran 0.2n 4u
 meas tran done_v  find v(done)  at = 3.9u
 meas tran ready_v find v(ready) at = 3.9u
-meas tran t_done  when v(done) = 0.5 rise = 1
+let vh = 0.5*vdd_c
+set hv = "$&vh"
+meas tran t_done  when v(done) = $hv rise = 1
 let last = length(time) - 1
-let c_coarse = 16*c4[last] + 8*c3[last] + 4*c2[last] + 2*c1[last] + c0[last]
-let f_fine = 64*f6[last] + 32*f5[last] + 16*f4[last] + 8*f3[last] + 4*f2[last] + 2*f1[last]
-+ + f0[last]
+let c_coarse = 16*(c4[last] gt vh) + 8*(c3[last] gt vh) + 4*(c2[last] gt vh) + 2*(c1[last] gt vh)
++ + (c0[last] gt vh)
+let f_fine = 64*(sf6[last] gt vh) + 32*(sf5[last] gt vh) + 16*(sf4[last] gt vh) + 8*(sf3[last] gt vh)
++ + 4*(sf2[last] gt vh) + 2*(sf1[last] gt vh) + (sf0[last] gt vh)
 let code_n = 128 * c_coarse + f_fine
-let done_int = done_v
+let done_int = done_v gt vh
+let ready_int = ready_v gt vh
 let t_done_us = t_done * 1e6
 let trim_mv = trim[last] * 1000
 echo "done = $&done_int"
-echo "ready = $&ready_v"
+echo "ready = $&ready_int"
 echo "t_done_us = $&t_done_us"
 echo "code = $&code_n"
 echo "code_c = $&c_coarse"
