@@ -50,6 +50,7 @@ runs: tools
 	@run() { f=runs/$$1.txt; echo "# $(SIGNOFF) sim $(REVIEW) $$2 --corner $$3 $$4" > $$f; \
 	  $(SIGNOFF) sim $(REVIEW) $$2 --corner $$3 $$4 --out build/signoff/review.$$1 >> $$f 2>&1; tail -n 2 $$f; }; \
 	run delay.tt delay tt; run delay.ss_cold delay ss_cold; run delay.ff_hot delay ff_hot; \
+	run codestep.tt codestep tt; run codestep.ss_cold codestep ss_cold; run codestep.ff_hot codestep ff_hot; \
 	run legs.tt legs tt; run energy.tt energy tt; \
 	run trip_mid.tt trip_mid tt; run trip_mid.tt.mismatch trip_mid tt "--samples 20 -j 2"; \
 	run margin.tt margin tt; run margin.ss_cold margin ss_cold; run margin.ff_hot margin ff_hot; \

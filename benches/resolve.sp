@@ -6,7 +6,7 @@ resolve: from 10 uV off the trip point, the shortest release-to-sense time that 
 *     opposite to the one being tried (their difference is the latch's memory, printed);
 *  2. for each sign s of the start (trip + s*10 uV): cycle 1 starts at trip - s*5 mV, so the bit
 *     sensed before is the opposite one; the start then steps to trip + s*10 uV mid-precharge and
-*     cycle 2 is evaluated with a bench clock whose low time is bisected (2 to 50 ns, 9 steps): the
+*     cycle 2 is evaluated with a bench clock whose low time is bisected (2 to 26 ns, 8 steps): the
 *     shortest low time for which BIT is right after the sense pulse, and for which the latch's
 *     difference at the sense instant already exceeds the sense amplifier's worst offset
 *     (VOS_SA, from its own mismatch runs) with the right sign, so an amplifier with that offset
@@ -135,16 +135,21 @@ while k < 2
   let vpre = tripc[k] - s*5e-3
   let vfin = tripc[k] + s*10e-6
   alter @Vdm[pwl] = [ 0 $&vpre 75n $&vpre 76n $&vfin 1 $&vfin ]
+* A low time of 26 ns puts the sense instant over 21 ns after release at every corner (EVAL
+* leads the release by at most 4.4 ns), past the row's limit, so the bracket stops there. Eight
+* halvings of 24 ns end at the 94 ps of nine halvings of 48 ns.
   let lo = 2e-9
-  let hi = 50e-9
+  let hi = 26e-9
   let passed = 0
   let it = 0
-  while it < 9
+  while it < 8
     setplot const
     let tl = (lo + hi)/2
 * cycle 1: CLK low 0.3..50.3 ns; cycle 2: CLK falls at 100.3 ns, rises after tl
     let tr2 = 100.3e-9 + tl
-    let tend = tr2 + 8e-9
+* stop 4 ns after CLK rises: BIT settles within 0.6 ns of the sense edge at ss_cold with the
+* 80 mV the pass requires
+    let tend = tr2 + 4e-9
     let e1 = 100.5e-9
     let e2 = tr2 + 0.2e-9
     alter @Vclk[pwl] = [ 0 $&vd 0.3n $&vd 0.5n 0 50.3n 0 50.5n $&vd 100.3n $&vd $&e1 0 $&tr2 0 $&e2 $&vd 1 $&vd ]
@@ -184,7 +189,7 @@ let t_valid_ns = vecmax(tv)*1e9
 if okall gt 0.5
   echo "t_valid_ns = $&t_valid_ns"
 else
-  echo "resolve: BIT was not right even at a 50 ns low time; no t_valid is printed"
+  echo "resolve: BIT was not right even at a 26 ns low time; no t_valid is printed"
 end
 let vos_sa_mv = vos*1e3
 echo "vos_sa_mv = $&vos_sa_mv"

@@ -31,6 +31,9 @@ XI1P EVAL CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.
 XJN J EVAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XJS JS EVAL VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XJL J VSS JS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1.0 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* JS held at VSS while EVAL is high; left on the limiter's channel it floated near |Vtp| and
+* the simulator stalled at a clock edge at ss_cold
+XJR JS EVAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * JB = NOT J: the long PMOS (L=3) slows JB's rise, which sets the lead of EVAL's rise over PRD's
 * fall (DR-9): with the delay cells, EVAL leads the release by ~1.9 ns at tt, 1.1 ns at ff_hot,
 * 4.4 ns at ss_cold, so the tail and the trim legs settle before release (L = 0.45 gave 0.24 ns)
