@@ -1,56 +1,240 @@
-Design review: cases from a second reading of the plan
-=======================================================
+Design review
+=============
 
-Three cases were raised by reading the plan and the specification, with nothing simulated. Each
-was run here in the shortest simulation that shows it; what was found and done is below. The
-project's table of the first review (DR-1 to DR-13) is in the README.
+The design was reviewed by readers who had no part in it: on the plan before any circuit existed
+(DR-1 to DR-13), on the first whole circuit (DR-14 to DR-19), on the next steps (DR-20 to
+DR-24), in a second reading of the plan (C-1 to C-3), and on a redesigned fine delay cell
+that was built, measured and not landed (F-n). Each row names the failing case, its severity, the fix, the test or run that covers it and
+its state today. Benches run in CI through ``signoff run signoff/trng.toml``; runs under
+``runs/`` are made by ``make runs`` and committed with the command that made them. Every figure
+is a schematic simulation.
 
-1. Entropy scored from the ones fraction alone
-----------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 24 18 17
 
-*Case.* If the previous bit moves the trip point towards the opposite bit (or the same bit), a
-stream can keep a ones fraction of one half while each bit follows from the one before; the ones
-fraction alone cannot see it, and a model without a memory term cannot either.
-
-*Run.* ``benches/resolve.sp`` measures the trip point at mid code after a forced 0 and after a
-forced 1 (two-cycle runs, schematic, typical). With the first trim (pull-down legs behind a
-cut-off facing the node) the difference was -7.0 mV: after a 0 the trip moved +3.5 mV, after a 1
--3.5 mV, so the latch tended to repeat its last bit by five times the noise. Cause: the legs'
-inner nodes were recharged only through a subthreshold tail during precharge and kept a trace of
-the last decision.
-
-*Fix.* The leg now faces the node through its EVAL switch, and its inner nodes are reset to VSS
-while EVAL is low, so every cycle starts the same way; the same run then gives a memory of
-0.0006 mV. The function benches score each bit given the previous bit (conditional entropy,
-``benches/entropy.py``, with tests), and print the ones-fraction entropy beside it. The resolve
-bench prints ``memory_mv`` at the slow corner. The model (not built yet) is to carry the memory
-term measured this way; that rule is on the pending list with the model.
-
-2. Row 3 with a sense amplifier that has no offset
---------------------------------------------------
-
-*Case.* Nominal devices make the StrongARM read ~1 mV right, so row 3 would pass long before the
-latch had resolved as far as a real amplifier with tens of mV of offset needs.
-
-*Run.* ``benches/saff_offset.sp`` over 20 mismatch samples: with a W = 0.42 um input pair the
-offset reached 99 mV (sigma 49 mV) at a 0.9 V common mode. The input pair was widened to
-W = 0.84 um (about half the offset, 0.8 fF on each latch node).
-
-*Fix.* The resolve bench now requires, besides the right BIT, that the latch's difference at the
-sense instant exceeds the amplifier's worst offset from its own mismatch run, with the right sign:
-an amplifier with that offset against the right bit would still read it right. The offset value
-it uses is printed (``vos_sa_mv``).
-
-3. Pull-up legs that turn on only after the decision
-----------------------------------------------------
-
-*Case.* A pull-up whose cut-off PMOS is gated by the opposite node is off at release (both nodes
-high) and stays off until the decision has been made.
-
-*Run and fix.* Built as the case suggests: each pull-up group's cut-off is gated by a small
-inverter on its own node, so it conducts from release and opens when its node falls. The
-pull-ups' shift alone was measured on the latch and trim (schematic, typical, ideal release
-edges): 1, 2, 4, 8 and 15 units moved the trip by -1.1, -2.2, -4.4, -8.6 and -15.2 mV with the
-first sizing. Two further faults were found on the way and are in the failure notes: a
-conductance pull-up had to be far weaker than any fast device can be, and a pull-up hanging in
-triode on a node at VDD added its whole channel to the node's capacitance (85 fF).
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - DR-1
+     - Row 3 measured the clock phase: BIT changes ~48 ns after release whatever the latch does.
+     - serious
+     - Bisect the bench clock's low time at trip +- 10 uV, the bit forced opposite the cycle
+       before; add CKS-to-BIT.
+     - ``benches/resolve.sp`` (ss_cold)
+     - bench in CI; 7.76 ns in its own log, but one bisection transient stops at a clock edge
+       at ss_cold (pending)
+   * - DR-2
+     - A 0.5 ps fine step could not be built at the budgeted energy.
+     - serious
+     - Slope lowered to ~0.1 mV/ps, fine LSB ~0.1 mV, the step set by current ratios.
+     - ``benches/delay.sp`` at three corners; fine steps of the core in ``benches/trim.sp``
+     - steps 0.37 to 1.00 ps at tt (``runs/delay.tt.txt``), core fine steps in the README
+   * - DR-3
+     - Per-side feet made legs inert and drew current after resolution.
+     - serious
+     - One shared tail; legs cut off by a device gated by a node.
+     - ``runs/legs.sp``; power bench at five codes
+     - 1.4 to 1.9 nA over mid code after resolution (tt)
+   * - DR-4
+     - Node capacitance, mismatch and reach budgets did not close.
+     - serious
+     - sigma <= 10 mV, reach +-45 mV, node <= 12 fF aimed.
+     - ``benches/noise.sp`` prints the node capacitance; ``runs/trip_mid.sp`` over 20 samples
+     - node 27 fF (noise row met); sigma 8.1 mV at tt; other corners pending (DR-17)
+   * - DR-5
+     - A model table read from the sweep it is compared with cannot fail.
+     - serious
+     - Parameters from block runs only.
+     - the model bench
+     - model not built (pending)
+   * - DR-6
+     - The benches could not fit CI's time.
+     - serious
+     - One trim sweep a corner, two-point trips, wall times logged.
+     - each bench's ``wall_s``; ``.ci/run`` prints wall and CPU time
+     - CI over the plan's 30 minutes (README)
+   * - DR-7
+     - The override contradicted the gated clock.
+     - serious
+     - Synchroniser and applied flop on the ungated clock.
+     - logic bench and reset test
+     - RTL built; benches pending
+   * - DR-8
+     - Small windows fail by chance.
+     - serious
+     - Function rows at WIN = 5 with seeded noise; the model's failure-rate table.
+     - ``benches/macro*.sp``; the model
+     - function rows in CI; the table is pending with the model
+   * - DR-9
+     - The delay cells had to span the non-overlap gap.
+     - serious
+     - The clock generator delays PRD past EVAL's rise.
+     - ``runs/margin.sp`` at three corners
+     - 1.90 / 4.41 / 1.09 ns with the earlier delay cell; to be re-run
+   * - DR-10
+     - BIT captured at the release instant.
+     - lesser
+     - Every flop on CLK rising; BIT's hold margin a flow constraint.
+     - the flow's hold slack
+     - flow pending
+   * - DR-11
+     - The power bench could not see the logic.
+     - lesser
+     - The logic's netlist as transistors in the power bench.
+     - ``benches/power.sp``
+     - pending
+   * - DR-12
+     - Power depends on the code.
+     - lesser
+     - Worst of c = 0, 15, 16, 17, 31.
+     - ``benches/power.sp``
+     - in CI
+   * - DR-13
+     - A ~1 ps step is near ngspice's timing error.
+     - lesser
+     - One trip re-run with the time step halved.
+     - ``runs/trip_mid.sp``
+     - 0.00003 mV shift with the earlier delay cell; to be re-run
+   * - DR-14
+     - The fine code was not in force when the search voted on it (the DAC node settled in
+       ~1.5 us), so 5 of 15 mismatch runs ended over 0.3 mV.
+     - serious
+     - A DAC steered between the diode and a matched dump so no slow node moves; built and
+       measured, not landed (notes/failures.md, F-1 to F-7).
+     - ``runs/codestep.sp`` (first release after a change against the fourth) at three corners
+     - open: the landed diode-leg DAC's figures are in ``runs/codestep.*.txt``; coarse steps
+       not run
+   * - DR-15
+     - A disabled trim bit left a node held by nanoamperes; ngspice stopped there at ss_cold.
+     - serious
+     - Every pull-down node driven in every code; pull-up sources keep their series switch.
+     - ``benches/resolve.sp`` at ss_cold, no new ``may_fail``
+     - pull-down nodes mended; pull-up NUAk still held by leakage; resolve still stops at a
+       clock edge at ss_cold (pending)
+   * - DR-16
+     - The core alone drew 4.61 uW against 5 uW before the logic.
+     - serious
+     - Core <= 3.8 uW on the drawn core.
+     - ``benches/power.sp``
+     - pending (README energy table)
+   * - DR-17
+     - Reach was 3.8 sigma at ss_cold.
+     - lesser
+     - sigma at three corners, reach >= 4.5 sigma aimed.
+     - ``runs/trip_mid.sp`` with 20 samples at three corners
+     - pending
+   * - DR-18
+     - CI left no room for the drawn core, the model or the flow.
+     - serious
+     - Row 1 at WIN = 0 (two cycles of hold), each bench <= 10 min a corner.
+     - CI's printed wall and CPU time
+     - residual at WIN = 0 in CI; trim still ~15 min a corner (pending)
+   * - DR-19
+     - ``make`` in a fresh clone ran nothing.
+     - lesser
+     - ``.DEFAULT_GOAL := all``.
+     - ``make -n`` in a fresh clone
+     - fixed
+   * - DR-20
+     - Five flops on the free-running clock cost ~2.3 uW.
+     - serious
+     - No flop on the free-running clock after DONE.
+     - Liberty estimate, then the logic as transistors
+     - pending
+   * - DR-21
+     - A model built from the sweep it is compared with cannot fail.
+     - serious
+     - Parameters from block runs only; a known-answer test of the comparison.
+     - the model bench
+     - pending
+   * - DR-22
+     - A fault planted in a drawn cell moves no simulated figure.
+     - serious
+     - Plant fault 2 in a cell that stays schematic.
+     - the fault's recorded run
+     - pending
+   * - DR-23
+     - Row 1 noise-free at WIN = 0 is not the residual a user gets.
+     - serious
+     - Row 1 stays noise-free; WIN = 0 against WIN = 5 on ss_cold samples; the model reports
+       the fraction beyond 0.3 mV.
+     - a recorded run and the model
+     - pending
+   * - DR-24
+     - CI's budget must hold on two cores.
+     - serious
+     - Budget in CPU-minutes.
+     - ``.ci/run`` prints CPU time
+     - CPU time printed; budget not met yet
+   * - C-1
+     - Entropy scored from the ones fraction passes a predictable stream.
+     - serious
+     - Score each bit given the previous bit; memory measured (0.003 mV).
+     - ``benches/entropy.py`` and its tests; ``benches/resolve.sp`` prints ``memory_mv``
+     - fixed
+   * - C-2
+     - Row 3 with an offset-free sense amplifier passes before the latch has resolved.
+     - serious
+     - Require the latch difference at the sense instant to exceed the amplifier's worst
+       20-sample offset.
+     - ``benches/saff_offset.sp``; ``benches/resolve.sp``
+     - fixed in the bench; the row is pending for the stopped transient
+   * - C-3
+     - Pull-ups gated by the opposite node act only after the decision.
+     - serious
+     - Cut-off gated by an inverter on its own node.
+     - trip shift of pull-ups alone
+     - fixed (0.66 mV a pull-up unit at tt)
+   * - F-1
+     - At ss_cold the 64-unit group's single cascode needs ~0.89 V, leaving its units 22 mV of
+       drain headroom; bit 6 carries 35 % too little and the cell alone steps back 7.25 ps at
+       63 -> 64 (reviewed at ~226 nA a cell).
+     - serious
+     - 2^k repeated cascodes a group, or VCV taken from VDD so the units keep >= 150 mV.
+     - ``benches/delay.sp`` at ss_cold and ff_hot; the trim sweep's fine steps
+     - open (pending)
+   * - F-2
+     - Units of 0.84 um2 in weak inversion vary ~13 %, so the MSB step has sigma ~1.45 LSB; 6 of
+       8 mismatch seeds at tt had a negative step.
+     - serious
+     - Thermometer-decode the upper three bits in 16-unit segments; larger or stronger units.
+     - a 128-code sweep over 20 mismatch seeds at tt and ss_cold
+     - open (pending)
+   * - F-3
+     - At ff_hot VCN falls to 0.59 V and the cascode XNC, not XNS, sets the ramp current; the
+       delay is ~1.6 ns and with mismatch 3 of 16 cells had not released after 10.9 ns.
+     - serious
+     - Derive VCN from VN through a matched stack, or drop XNC.
+     - K against Vdsat of XNS at three corners; delay spread of 16 cells with mismatch
+     - open (pending)
+   * - F-4
+     - The release skew between the two cells has sigma ~119 ps at tt (~12 mV), larger than the
+       latch's own offset, from the minimum-length VN stack and XNS.
+     - serious
+     - A ratioed mirror with longer, larger devices; sigma <= 20 ps a cell.
+     - skew run with mismatch at three corners; DR-17's sigma runs
+     - open (pending)
+   * - F-5
+     - The first release after a code change still carries VN's settling (tau ~22 ns at
+       ss_cold at ~226 nA a cell).
+     - serious
+     - More gm/C on VN, or the search discards one more bit after each change.
+     - ``runs/codestep.sp``
+     - open (pending, fine_code_step)
+   * - F-6
+     - At ~226 nA a cell the pair costs 125 fJ and the core ~5.3 uW.
+     - serious
+     - Less bias current; one shared reference.
+     - ``benches/power.sp``
+     - bias cut to ~86 nA a cell, which makes F-5 worse; power in the README
+   * - F-7
+     - The delay bench starts each code from DC; the clocked cell differs by 1.7 to 2.4 % in
+       span at ss_cold.
+     - lesser
+     - Take d(f) for the model from a clocked, settled run.
+     - bench against code-step figures
+     - open (the model is not built)

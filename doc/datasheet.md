@@ -32,13 +32,11 @@ The search starts on the third CLK rising edge after RST_N rises (reset synchron
 | 5 (default) | 63 | 64 | 77.3 us |
 | 7 | 255 | 256 | 307.7 us |
 
-Least window: WIN = 3. The fine trim DAC (trng_delay) settles with a time constant of ~0.3 us
-after a code change, so a step must last ~1.5 us; at WIN = 0 the search trimmed against stale
-codes and left 0.6 mV of offset (schematic, typical; see notes/failures.md). Even at WIN = 3 some
-mismatch samples end several fine codes off (5.98 mV worst at ss_cold, 0.42 mV at tt, against the
-0.3 mV of row 1, which is unmet): a faster-settling DAC is open work. The noise-vote
-statistics for WIN (how often a search at a given window leaves entropy below 0.90) come from the
-model, which is not built yet.
+The fine trim DAC (trng_delay) settles with a time constant of ~0.3 us after a code change, so a
+trial code is not fully in force in the cycle the search votes on. The residual-offset row, run
+at WIN = 0, is unmet for that reason (README). Noise also sets a least usable window: a short
+window leaves too few votes against the ~1 mV of decision noise, and the failure rate against
+WIN comes from the model, which is not built yet. Use the default WIN = 5.
 
 ## Override procedure
 

@@ -142,3 +142,61 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
 - Cause: a nearly floating node at the clock edge that ends cycle 2, under reltol 1e-4 and
   vntol 1e-7. Not mended yet (listed in pending): give the node a defined level or loosen vntol
   for the bisection runs, then re-run the row.
+
+## Fine DAC in force within a cycle (five attempts)
+- Failure 1: a current-steering DAC into VN with the units' drains switched between VN and VSS.
+  A group's drain node (up to 64 unit drains, ~13 fF) jumped 0.75 V at each change and was
+  recharged only by the DAC's own ~140 nA, so VN took ~5 cycles to settle (300 ps of delay error
+  in the first cycle after 64 -> 0). Fix: a cascode on every unit, so the drain node stays put.
+- Failure 2: the steering switches as saturated cascodes whose gates moved between a bias rail
+  and VDD. Each code change dumped gate charge into the rail, which is held by nanoamperes, so
+  the rail crept for microseconds. Fix: hard switches, a fixed-gate cascode per unit.
+- Failure 3: the bit-0 drain node held only by its own 0.44 nA unit after the switches' charge
+  injection needed ~400 ns to recover. Fix: the cascode before the switches, so the switched node
+  Z is driven by the destination (VN or the dump), not by the unit.
+- Failure 4: with Z switched between VN and VSS, each change that joined a Z node to VN pulled
+  VN down by charge sharing (up to 270 mV with dummy nodes), and VN's capacitance changed with
+  the code, which made the per-cycle kick code-dependent (a 126 -> 127 step of -2.7 ps). An RC
+  between VN and XNS's gate made VN settle even more slowly. Fix: a dump diode VND with its own
+  base, within ~20 mV of VN at every code, and a dummy node per bit on the opposite switches,
+  so VN carries the same capacitance and the switch edges cancel.
+- Failure 5 (open, the steered DAC is not in the tree): at ~226 nA a cell the code-step run
+  left 0.86 ps at tt and 2.2 ps at ss_cold in the first cycle after 0 -> 127 (VN settles in ~10
+  to 22 ns on ~20 fF), but the core drew 5.34 uW against 5 uW. At ~86 nA a cell the core drew
+  4.91 uW and the first cycle was 23 ps off at tt and 20 ps at ss_cold, and the one-vote search
+  then drifted to F = 127 in 2 of 2 mismatch runs (2.5 and 6.8 mV). Lowering VCV mended the
+  64-unit group's headroom at ss_cold but left the cell without a release within 4 ns at
+  ff_hot. The landed cell is still the diode-leg DAC. A next version needs more gm/C on VN at
+  less bias current (a shared reference for both cells, a thermometer-coded upper segment, a
+  VN-derived VCN) or a search that discards one more bit after each change.
+
+## Node names that are also port names
+- Failure: the dump's base chain, with inner nodes f1 .. f24, carried 17 pA instead of 43 nA and
+  the cell drew 1.3 uA.
+- Cause: SPICE node names are not case-sensitive, so f1 .. f6 were the fine-code ports F1 .. F6.
+- Fix: inner nodes get prefixes that no port has (bd, br, ba, vd, vn).
+
+## nfet at L = 20 um has no valid model at ss
+- Failure: the delay cell's mirror (W = 0.42, L = 20) stopped ngspice at ss with "Pclm is not
+  positive".
+- Fix: the 40 um mirror is four L = 10 segments.
+
+## Trim inner nodes held by a disabled source
+- Failure: ZDAk and NUAk (and in some codes ZDA and XUA) were held only by a source's
+  subthreshold channel or by leakage. At ss_cold ngspice stopped at ZDA3 in the resolve bench,
+  and at tt the disabled pull-up nodes fell ~40 mV in the 1.2 ns after release, feeding charge
+  into the falling node (the old weights included that charge).
+- Fix: each pull-down bit's drain is held at VSS by a switch on its inverted enable; ZDA is held
+  once the opposite node's inverter opens its cut-off; pull-up bits are switched at the source's
+  gate (VBP enabled, VDD disabled) with no series switch, and XUA is tied to VDD once its node has
+  fallen. Pull-down unit 1.68 mV, pull-up unit 0.86 mV, combined LSB 2.55 mV (was 2.57 mV).
+- Still open: the resolve bench at ss_cold still stops with "timestep too small", now at a clock
+  edge (111.675 ns) and at other nodes; moving that edge by 1 ps lets it run through.
+
+## Fine DAC: the review of the new cell
+- Failure: at ss_cold the 64-unit group's single cascode needed ~0.89 V of gate drive, which left
+  its units 22 mV of drain headroom; bit 6 carried 35 % too little current and the cell stepped
+  back 7 ps at 63 -> 64. With mismatch the binary unit DAC is non-monotonic in most seeds, the
+  cascode XNC sets the current at ff_hot, and the release skew between the two cells is larger
+  than the latch's own offset (doc/design_review.rst, F-1 to F-7).
+- Fix: none in the tree; the findings stand for the DAC's next version.
