@@ -40,7 +40,7 @@ while c < 128
   alter vf4 dc = (floor(c/16) - 2*floor(c/32))*const.vd
   alter vf5 dc = (floor(c/32) - 2*floor(c/64))*const.vd
   alter vf6 dc = floor(c/64)*const.vd
-  tran 2p 4n 0 5p
+  tran 2p 12n 0 5p
   let vhalf = const.vd/2
   set vhs = "$&vhalf"
   meas tran dly trig v(in) val=$vhs fall=1 targ v(out) val=$vhs rise=1
