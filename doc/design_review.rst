@@ -25,7 +25,7 @@ is a schematic simulation.
      - Bisect the bench clock's low time at trip +- 10 uV, the bit forced opposite the cycle
        before; add CKS-to-BIT.
      - ``benches/resolve.sp`` (ss_cold)
-     - bench in CI; 7.76 ns in its own log, but one bisection transient stops at a clock edge
+     - bench in CI; 7.71 ns in its own log, but one bisection transient stops at a clock edge
        at ss_cold (pending)
    * - DR-2
      - A 0.5 ps fine step could not be built at the budgeted energy.
@@ -113,8 +113,8 @@ is a schematic simulation.
      - serious
      - Every pull-down node driven in every code; pull-up sources keep their series switch.
      - ``benches/resolve.sp`` at ss_cold, no new ``may_fail``
-     - pull-down nodes mended; pull-up NUAk still held by leakage; resolve still stops at a
-       clock edge at ss_cold (pending)
+     - pull-down nodes and the clock generator's JS mended; pull-up NUAk still held by leakage;
+       resolve still stops at the same clock edge at ss_cold (pending)
    * - DR-16
      - The core alone drew 4.61 uW against 5 uW before the logic.
      - serious
