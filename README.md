@@ -117,11 +117,11 @@ toggling, each block on its own supply (`runs/energy.sp`, schematic, output in
 
 | block | plan's line | measured | against the line |
 |---|---|---|---|
-| latch, trim legs, tail (with the precharge rails and all static bias) | 100 fJ | 268 fJ | +168 % |
+| latch, trim legs, tail (with the precharge rails and all static bias) | 100 fJ | 272 fJ | +172 % |
 | two delay cells | 120 fJ | 59 fJ | within |
-| clock generator incl. the PRD delay | 80 fJ | 112 fJ | +40 % |
+| clock generator incl. the PRD delay | 80 fJ | 112 fJ | +40 % (the JS hold adds ~5 fJ) |
 | sense amplifier + SR latch | 40 fJ | 36 fJ | within |
-| total | 390 fJ (3.9 uW) | 492 fJ (4.92 uW) | +26 % |
+| total | 390 fJ (3.9 uW) | 480 fJ (4.80 uW) | +23 % |
 
 A fine DAC that is in force in the next cycle (current steering into the starving gate's
 diode) was built and measured in this round and is not in the tree: at a bias the power row can
