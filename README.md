@@ -124,7 +124,7 @@ toggling, each block on its own supply (`runs/energy.sp`, schematic, output in
 | total | 390 fJ (3.9 uW) | 480 fJ (4.80 uW) | +23 % |
 
 A fine DAC that is in force in the next cycle (current steering into the starving gate's
-diode) was built and measured in this round and is not in the tree: at a bias the power row can
+diode) was built and measured and is not in the tree: at a bias the power row can
 afford (~86 nA a cell, core 4.91 uW) its first release after a 0 -> 127 step was still 23 ps off
 at tt, and with ~226 nA a cell (0.86 ps off) the core drew 5.34 uW. notes/failures.md and the
 review table (F-1 to F-7) give the figures and the faults found in it.
