@@ -190,8 +190,10 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
   once the opposite node's inverter opens its cut-off; pull-up bits are switched at the source's
   gate (VBP enabled, VDD disabled) with no series switch, and XUA is tied to VDD once its node has
   fallen. Pull-down unit 1.68 mV, pull-up unit 0.86 mV, combined LSB 2.55 mV (was 2.57 mV).
-- Still open: the resolve bench at ss_cold still stops with "timestep too small", now at a clock
-  edge (111.675 ns) and at other nodes; moving that edge by 1 ps lets it run through.
+- Still open: the resolve bench at ss_cold still stops with "timestep too small" at a clock edge
+  (111.675 ns), naming other nodes; moving that edge by 1 ps lets it run through. Holding the clock
+  generator's JS node at VSS while EVAL is high (it floated on the limiter's channel) did not
+  remove it in CI's run of dbf526d.
 
 ## Fine DAC: the review of the new cell
 - Failure: at ss_cold the 64-unit group's single cascode needed ~0.89 V of gate drive, which left
