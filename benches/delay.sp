@@ -29,6 +29,8 @@ let vdx = v(vdd)
 setplot const
 let vd = op1.vdx
 let dl = vector(128)
+let vhalf = vd/2
+set vhs = "$&vhalf"
 
 * sweep every code, one short release each
 let c = 0
@@ -41,8 +43,6 @@ while c < 128
   alter vf5 dc = (floor(c/32) - 2*floor(c/64))*const.vd
   alter vf6 dc = floor(c/64)*const.vd
   tran 2p 12n 0 5p
-  let vhalf = const.vd/2
-  set vhs = "$&vhalf"
   meas tran dly trig v(in) val=$vhs fall=1 targ v(out) val=$vhs rise=1
   let const.dl[c] = dly*1e12
   let c = c + 1

@@ -1,5 +1,5 @@
 residual: residual input-referred offset after the power-up search (row 1)
-* Plan: Benches and rows, row 1. The core on transistors and trng_search in d_cosim power up
+* The core on transistors and trng_search in d_cosim power up
 * together at WIN = 0 (one vote a step, two cycles a step) with no noise, so every trial decision
 * is the latch's own. WIN = 0 relies on a new fine code being in force in the cycle after it is
 * set. The searched code is then held by the logic (DONE high, its clock gated); two cycles
