@@ -2,6 +2,7 @@
 #   make            the whole macro at typical: power-up, search, bits (prints DONE, code, entropy)
 #   make check      everything CI checks: builds from source, unit tests, the logic smoke test,
 #                   signoff run of signoff/trng.toml whole; prints signoff/pending
+#   make layout     the drawn cells' GDS under build/layout (never committed)
 #   make runs       the design-review runs recorded under runs/ (outside CI)
 # signoff is the project's sign-off command (installed on the machine; `signoff help`).
 
@@ -15,12 +16,12 @@ CONFIG := signoff/trng.toml
 
 include mk/cosim.mk
 
-.PHONY: all macro check tools unit signoff-run runs clean
+.PHONY: all macro check tools unit layout signoff-run cell-runs runs clean
 
 all: macro
 
 # tools every target needs; a missing one stops with its name
-TOOLS := ngspice verilator yosys iverilog $(SIGNOFF) $(PYTHON) g++ make
+TOOLS := ngspice verilator yosys iverilog magic $(SIGNOFF) $(PYTHON) g++ make
 tools:
 	@for t in $(TOOLS); do command -v $$t >/dev/null 2>&1 || { echo "missing tool: $$t"; exit 1; }; done
 	@echo "tools: all present ($(TOOLS))"
@@ -37,7 +38,25 @@ signoff-run: tools cosim
 	tail -n 1 build/signoff-run.log | grep -q '^SIGNOFF FAIL' && exit 1; \
 	tail -n 1 build/signoff-run.log | grep -qE '^SIGNOFF (PASS|OPEN)' || exit 1; exit $$rc
 
-check: tools cosim unit cosim-smoke signoff-run
+# drawn cells: one Magic script each
+LAYOUTS := $(wildcard layout/trng_*.tcl)
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: tools
+	@mkdir -p build/layout
+	@for s in $(LAYOUTS); do echo "layout: $$s"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $$s < /dev/null > build/layout/$$(basename $$s .tcl).log 2>&1 \
+	    || { tail -n 20 build/layout/$$(basename $$s .tcl).log; exit 1; }; \
+	  tail -n 1 build/layout/$$(basename $$s .tcl).log; done
+
+# each drawn cell's own configuration (kind analog)
+CELL_CONFIGS := $(filter-out $(CONFIG) signoff/trng.limits.toml,$(wildcard signoff/*.toml))
+cell-runs: tools layout
+	@mkdir -p build; for c in $(CELL_CONFIGS); do n=$$(basename $$c .toml); \
+	  $(SIGNOFF) run $$c > build/signoff-run.$$n.log 2>&1; tail -n 3 build/signoff-run.$$n.log; \
+	  tail -n 1 build/signoff-run.$$n.log | grep -qE '^SIGNOFF (PASS|OPEN)' || exit 1; done
+
+check: tools cosim unit cosim-smoke cell-runs signoff-run
 
 clean: cosim-clean
 	rm -rf build

@@ -9,8 +9,8 @@
 XEVI EVAL EVB VDD VSS trng_trim_inv
 
 * pull-down bias
-* Its own diode, so leg switching cannot move the tail's reference: a copy of the latch's VBP
-* branch (0.42/0.15 against the 2.52/0.15 diode, ~22 nA) into W/L 1.8 sets ~5 nA a 0.42/1 finger.
+* Its own diode, so leg switching cannot move the tail's reference. A copy of the latch's VBP
+* branch into W/L 1.8 gives ~17 nA a 0.42/1 finger at tt (benches/trim_cell.sp).
 XNBP NBT VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XNBD NBT NBT VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 as=0.522 ad=0.522 ps=4.18 pd=4.18
 * NBT decoupling, ~30 fF

@@ -3,8 +3,9 @@ Design review
 
 The design was reviewed by readers who had no part in it: on the plan before any circuit existed
 (DR-1 to DR-13), on the first whole circuit (DR-14 to DR-19), on the next steps (DR-20 to
-DR-24), in a second reading of the plan (C-1 to C-3), and on a redesigned fine delay cell
-that was built, measured and not landed (F-n). Each row names the failing case, its severity, the fix, the test or run that covers it and
+DR-24), in a second reading of the plan (C-1 to C-3), on a steered fine DAC that was built,
+measured and not landed (F-n), and on the landed fine delay cell with its switched varactor bank
+(V-n). Each row names the failing case, its severity, the fix, the test or run that covers it and
 its state today. Benches run in CI through ``signoff run signoff/trng.toml``; runs under
 ``runs/`` are made by ``make runs`` and committed with the command that made them. Every figure
 is a schematic simulation.
@@ -196,45 +197,105 @@ is a schematic simulation.
      - serious
      - 2^k repeated cascodes a group, or VCV taken from VDD so the units keep >= 150 mV.
      - ``benches/delay.sp`` at ss_cold and ff_hot; the trim sweep's fine steps
-     - open (pending)
+     - closed: the steered DAC is not in the tree (replaced, V-n)
    * - F-2
      - Units of 0.84 um2 in weak inversion vary ~13 %, so the MSB step has sigma ~1.45 LSB; 6 of
        8 mismatch seeds at tt had a negative step.
      - serious
      - Thermometer-decode the upper three bits in 16-unit segments; larger or stronger units.
      - a 128-code sweep over 20 mismatch seeds at tt and ss_cold
-     - open (pending)
+     - closed: the steered DAC is not in the tree (replaced, V-n)
    * - F-3
      - At ff_hot VCN falls to 0.59 V and the cascode XNC, not XNS, sets the ramp current; the
        delay is ~1.6 ns and with mismatch 3 of 16 cells had not released after 10.9 ns.
      - serious
      - Derive VCN from VN through a matched stack, or drop XNC.
      - K against Vdsat of XNS at three corners; delay spread of 16 cells with mismatch
-     - open (pending)
+     - closed: the steered DAC is not in the tree (replaced, V-n)
    * - F-4
      - The release skew between the two cells has sigma ~119 ps at tt (~12 mV), larger than the
        latch's own offset, from the minimum-length VN stack and XNS.
      - serious
      - A ratioed mirror with longer, larger devices; sigma <= 20 ps a cell.
      - skew run with mismatch at three corners; DR-17's sigma runs
-     - open (pending)
+     - closed: the steered DAC is not in the tree (replaced, V-n)
    * - F-5
      - The first release after a code change still carries VN's settling (tau ~22 ns at
        ss_cold at ~226 nA a cell).
      - serious
      - More gm/C on VN, or the search discards one more bit after each change.
      - ``runs/codestep.sp``
-     - open (pending, fine_code_step)
+     - closed: the steered DAC is not in the tree (replaced, V-n)
    * - F-6
      - At ~226 nA a cell the pair costs 125 fJ and the core ~5.3 uW.
      - serious
      - Less bias current; one shared reference.
      - ``benches/power.sp``
-     - bias cut to ~86 nA a cell, which makes F-5 worse; power in the README
+     - closed: the steered DAC is not in the tree (replaced, V-n)
    * - F-7
      - The delay bench starts each code from DC; the clocked cell differs by 1.7 to 2.4 % in
        span at ss_cold.
      - lesser
      - Take d(f) for the model from a clocked, settled run.
      - bench against code-step figures
-     - open (the model is not built)
+     - open for the landed cell (the model is not built)
+   * - V-1
+     - The compressive delay made F = 64 to 127 move the trip only 2.27 mV at tt (2.01 at
+       ff_hot, 1.53 at ff 1.98 V 0 C), less than a coarse step (2.76 / 4.07 / 4.86 mV), and the
+       search at F = 64 kept F >= 64: a tt mismatch run ended at F = 127 with 2.44 mV left.
+     - serious
+     - Run the coarse phase at F = 0 so the fine search uses the whole span. Tried: the first
+       three samples a corner ended at 0.94 and 0.36 mV (ss_cold) and 0.39 mV (tt), worse than at
+       F = 64, so it was reverted; a wider upper half (a less compressive delay) is the fix left.
+     - ``benches/residual.sp`` at three corners, five samples each
+     - open (pending, residual_offset)
+   * - V-2
+     - Coarse steps are uneven (1.18 to 5.20 mV at ff 1.98 V 0 C) and the k = 7 -> 8 carry steps
+       back at tt, ff_hot and ff 1.98 V 0 C (-0.15 / -0.43 / -1.50 mV); the whole fine span at
+       ff 1.98 V 0 C (5.47 mV) beats the largest step by 5 %.
+     - serious
+     - Re-weight the legs so the largest step is <= 0.7 of the fine span at every corner.
+     - the crossings run; the code-step run's trips
+     - open (pending, crossings)
+   * - V-3
+     - Wiring on Y dilutes the span: 5 fF cuts the delay change F 0 -> 64 by 20 %; the drawn cell
+       has ~30 fF on Y and half the schematic's step.
+     - moderate
+     - A Y estimate in the schematic and a retune (MIM, limiter, unit size).
+     - ``signoff run signoff/trng_delay.toml`` (extracted step); rows 1 to 3 extracted
+     - open (pending, layout_trng_delay)
+   * - V-4
+     - The release moves 164 ps a fF of OUT load, so 0.1 fF between A's and B's output wiring is
+       0.3 to 0.5 mV of offset.
+     - moderate
+     - Draw both cells and their output routes alike.
+     - the drawn core's extracted skew
+     - open (the core's wiring between cells is not drawn)
+   * - V-5
+     - Mismatch gives an A-B release skew of ~43 ps sigma at tt (~0.9 mV), and one seed's skew
+       moved 32 ps from 1.8 to 1.98 V, ~0.65 mV after calibration.
+     - moderate
+     - Larger limiter and release switch at the same current.
+     - skew over mismatch against supply
+     - open
+   * - V-6
+     - The kit's PMOS mismatch is a threshold shift only, which an inverted varactor ignores, so
+       mismatch runs cannot show the bank's monotonicity.
+     - lesser
+     - A hand estimate of unit-area mismatch, or longer units for the upper bits.
+     - hand estimate
+     - open
+   * - V-7
+     - A code change while IN is low (Y floating) pulls OUT to 1.33 V at ff_hot during sensing.
+     - lesser
+     - Only the stale bit is affected, which the search discards; change codes while PRD is high
+       if the first bit after an override matters.
+     - a code step while IN is low at ff_hot (the reviewer's deck, not in the repo)
+     - open (datasheet note)
+   * - V-8
+     - The bank leaks from the S lines held low into the n-well: 274 / 137 / 26 nA a cell at
+       F = 0 / 64 / 127 at ff_hot (1.7 nA at tt); Y does not drift.
+     - lesser
+     - None needed for the rows (power is judged at tt); stated in the datasheet.
+     - ``benches/delay.sp`` energy at ff_hot
+     - open (datasheet)

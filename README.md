@@ -5,8 +5,10 @@ precharged cross-coupled latch makes one raw bit per cycle of a 10 MHz bench clo
 own bias is removed by a two-stage trim, coarse switched pull-up and pull-down legs on each node
 and a fine current-starved delay in one side's precharge release, found by an on-chip
 successive-approximation search at every power-up; there is no post-processing. Supply 1.62 to
-1.98 V, 0 to 85 C. The whole circuit is on transistors as schematics (no layout yet). It calibrates itself and
-makes bits at every corner, and the state of every row is in the table below.
+1.98 V, 0 to 85 C. The macro's rows run on transistor schematics; trng_trim and trng_delay are
+drawn and pass DRC and LVS in their own configurations, and their extracted netlists are not yet
+in the macro's rows. It calibrates itself and makes bits at every corner, and the state of every
+row is in the table below.
 
 ```
    CLK ──┬───────────────────────────────────────────────────────────────┐
@@ -64,12 +66,14 @@ one-vote search misses row 1.
   (`signoff sim signoff/trng.toml macro_tt --corner tt`). Power at the searched code's worst
   neighbours is the `power` bench.
 - `make check` passes the tests: it builds everything from source (the Verilator library of the
-  search logic for d_cosim), runs the unit tests of the project's own measurement code, the
-  logic's d_cosim smoke test, and `signoff run signoff/trng.toml` whole; it prints
-  `signoff/pending` and fails on SIGNOFF FAIL. `.ci/run` calls it.
+  search logic for d_cosim, the drawn cells' GDS with `make layout`), runs the unit tests of the
+  project's own measurement code, the logic's d_cosim smoke test, `signoff run` of each drawn
+  cell's configuration (`signoff/trng_trim.toml`, `signoff/trng_delay.toml`) and
+  `signoff run signoff/trng.toml` whole; it prints `signoff/pending` and fails on SIGNOFF FAIL.
+  `.ci/run` calls it.
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`), with ngspice 45,
-Verilator, Yosys and Icarus Verilog as installed on this kind of machine (`make tools` names any
+Verilator, Yosys, Icarus Verilog and Magic as installed on this kind of machine (`make tools` names any
 that is missing), and the SKY130 kit under `$PDK_ROOT`. signoff's last line is the verdict: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list
 (`signoff/pending`), which CI prints.
@@ -79,12 +83,13 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 | path | what |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: trng_latch, trng_trim, trng_delay, trng_clkgen, trng_saff; trng_core wires them (included by decks, not a listed cell) |
+| layout/ | one Magic Tcl script a drawn cell, from the kit's device generators (`make layout`) |
 | rtl/ | trng_search.sv (the search, synthesisable) and trng_search_cosim.sv (one input and one output vector for d_cosim) |
-| benches/ | plain ngspice decks, one a row (trim, residual, resolve, noise, power, macro_tt, macro), the blocks' own benches (delay, clkgen, saff, saff_offset) and search_cosim.inc (the search logic in d_cosim, shared by four decks); entropy.py scores a bit stream |
-| runs/ | the design review's recorded runs (`make runs`: legs, trip_mid, margin, delay, codestep, saff_offset, energy), their decks and outputs |
-| signoff/ | trng.toml (cells, benches, faults), the locked trng.limits.toml (an exact copy), pending |
+| benches/ | plain ngspice decks, one a row (trim, residual with its body residual_body.inc, resolve, noise, power, macro_tt, macro), the blocks' own benches (delay, clkgen, saff, saff_offset, and trim_cell and delay_cell for the drawn cells) and search_cosim.inc (the search logic in d_cosim); entropy.py scores a bit stream |
+| runs/ | the design review's recorded runs (`make runs`: legs, trip_mid, margin, delay, codestep, codestep_core, saff_offset, energy), their decks and outputs; codestep_core.sp is written by codestep_core.py |
+| signoff/ | trng.toml (cells, benches, faults), the locked trng.limits.toml (an exact copy), one configuration a drawn cell (trng_trim.toml, trng_delay.toml), pending |
 | tests/ | unit tests of the measurement code; cases/ (inputs written here); faults/ (planted bugs) |
-| doc/ | datasheet, the design review table |
+| doc/ | datasheet, the design review table, layout pictures |
 | notes/failures.md | each design failure, its cause and fix |
 
 ## Ports and polarities that differ from the plan
@@ -100,6 +105,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
   enable switch on the VDD side.
 - trng_search_cosim's output vector is 30 bits: CODE[6:0] equals F and is left out, since
   ngspice 45's Verilator shim misreads vectors wider than 31 bits.
+- trng_delay sets the release by load, not by a starving bias: a PMOS limiter with its gate on
+  VSS charges the release node, which carries a 2 x 2 um MIM in series with a bank of 127 unit
+  PMOS varactors switched by the code. No node of it carries a bias, so a new code is in force in
+  the next release.
 - The clock generator gives EVAL ~1.9 ns of lead over the release at typical (1.1 ns at ff_hot,
   4.4 ns at ss_cold), not a bare non-overlap: the tail and legs settle before release.
 

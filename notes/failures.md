@@ -169,6 +169,22 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
   ff_hot. The landed cell is still the diode-leg DAC. A next version needs more gm/C on VN at
   less bias current (a shared reference for both cells, a thermometer-coded upper segment, a
   VN-derived VCN) or a search that discards one more bit after each change.
+- Failure 6: varactors straight on a ramp node, with a NOR latch stopping the ramp at the trip.
+  NMOS varactors (source and drain at VSS to enable) only invert above Vtn, so their window was
+  ~0.4 V and at ss_cold nearly closed; PMOS varactors held ~0.2 fF each when off, so the ramp
+  carried 27 to 60 fF and the cell drew 86 to 150 fJ a cycle. A MIM in series with the bank cut
+  that to ~65 fJ, still with the NOR latch and its gates switching every cycle (the core drew
+  5.66 uW). Fix: no ramp node and no latch; the release node OUT itself carries the MIM, charged
+  by a PMOS limiter with its gate on VSS (~35 fJ a cycle, core 4.89 uW).
+- Failure 7: the bank's minimum code buffers made bits 5 and 6 weigh less than the bits below
+  them (63 -> 64 stepped back 11 ps). The S line of 64 units sagged during the ramp behind a
+  ~10 kohm stage. Fix: the last stage grows with the bit (bit 6 at 3.36/1.68 um).
+- Failure 8 (open): the landed cell's delay is compressive (F = 0 -> 64 moves the trip 5.7 mV at
+  tt, 64 -> 127 only 2.3 mV), and the search's coarse phase at F = 64 leaves the fine search in
+  F >= 64, narrower than a coarse step with mismatch: one of five tt runs ended at F = 127 with
+  2.44 mV left. Running the coarse phase at F = 0 instead made three of nine runs worse (0.94,
+  0.36 and 0.39 mV) and was reverted. A less compressive delay (a larger MIM against the bank,
+  which costs energy the power row lacks) is the fix left.
 
 ## Node names that are also port names
 - Failure: the dump's base chain, with inner nodes f1 .. f24, carried 17 pA instead of 43 nA and
