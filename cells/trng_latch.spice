@@ -48,8 +48,4 @@ XMBPC VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1.25 nf=1 as=0.58 ad=0.58 ps
 XMBD NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.25 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * decoupling of NB against the limiter's drain kick (gate cap ~40 fF, S/D at VSS)
 XMBC VSS NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* estimated wire loads (schematic only; removed once the cell is drawn)
-CWA A VSS 1.5f $ estimate: node A wiring to trim, SA and precharge
-CWB B VSS 1.5f $ estimate: node B wiring to trim, SA and precharge
-CWT T VSS 1f $ estimate: tail wiring to the trim legs
 .ends trng_latch
