@@ -143,6 +143,8 @@ def main():
     out += ["", "* step through the segments in one transient",
             "alterparam mode = 1",
             "reset",
+            "* reset drops the save list; without it every node of 150 us is kept",
+            "save v(xc.a) v(xc.b) v(xc.prb_n) v(vdd)",
             "setplot const"]
     out += [f"alter V{name}0 dc = 0" for name in LINES]
     out += ["alter Vpa0 dc = vd",

@@ -723,6 +723,8 @@ alterparam e8 = $evs
 * step through the segments in one transient
 alterparam mode = 1
 reset
+* reset drops the save list; without it every node of 150 us is kept
+save v(xc.a) v(xc.b) v(xc.prb_n) v(vdd)
 setplot const
 alter VUA00 dc = 0
 alter VUA10 dc = 0

@@ -29,35 +29,38 @@ row is in the table below.
 
 ## Results
 
-Every figure is from a schematic simulation (no block is drawn yet): SKY130 models, junction areas
-given, estimated wire loads. "CI" figures are from `signoff run signoff/trng.toml` in a clean
-clone (`.ci/run`) of commit dbf526d, whose cells and benches are those of this commit (later
-commits changed only documents); the delay cell's figures are from the review runs under
-`runs/`. Noise figures are estimates (.noise and kT/C).
+Every figure in the macro's rows is from a schematic simulation: SKY130 models, junction areas
+given, estimated wire loads. Source "bench" is `signoff sim signoff/trng.toml BENCH --corner C`
+on this commit's circuit; "CI" figures replace them once `.ci/run` has run in a clean clone.
+Noise figures are estimates (.noise and kT/C).
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
-| 1 residual offset after the search, WIN = 0, noise-free (5 mismatch runs a corner) | <= 0.3 mV | worst 1.89 mV | worst 7.05 mV | worst 1.50 mV | CI | unmet, pending |
-| 2 reach toward A / toward B | >= 20 mV | 40.9 / 47.2 mV | 31.4 / 36.6 mV | 63.9 / 72.1 mV | CI | met |
-| 2 largest fine step | <= 0.2 mV (tt) | 0.193 mV | 0.228 mV | 0.186 mV | CI | met at tt |
-| 2 smallest fine step (monotonic) | >= 0 | 0.106 mV | 0.138 mV | 0.084 mV | CI | met |
-| 2 fine span, and in coarse steps ((reach toward A + toward B) / 30) | more than one step | 17.7 mV, 6.0 steps | 22.3 mV, 9.8 steps | 15.3 mV, 3.4 steps | CI | |
-| 3 valid from 10 uV, incl. the sense amplifier's worst offset | <= 20 ns | | 7.71 ns in the run's own log; one transient stopped, run voided | | CI | pending |
-| 4 differential noise at the decision (estimate), node 28 fF | >= 0.7 mV | 0.99 mV | 0.88 mV | 1.13 mV | CI | met |
-| 5 power after the search, worst of c = 0, 15, 16, 17, 31 (core only) | <= 5 uW | 4.79 uW | | | CI | met; the logic's share is pending |
-| 5 energy per bit (stretch) | 200 fJ | 479 fJ | | | CI | stretch, unmet |
+| 1 residual offset after the search, WIN = 0, noise-free (5 mismatch runs a corner) | <= 0.3 mV | worst 2.44 mV (one run at F = 127), others <= 0.08 mV | worst 0.45 mV | | bench | unmet, pending |
+| 2 reach toward A / toward B | >= 20 mV | 33.1 / 38.2 mV | 23.7 / 29.0 mV | 51.8 / 56.7 mV | bench | met |
+| 2 largest fine step | <= 0.2 mV (tt) | 0.161 mV | 0.175 mV | 0.145 mV | bench | met at tt |
+| 2 smallest fine step (monotonic) | >= 0 | 0.023 mV | 0.027 mV | 0.021 mV | bench | met |
+| 3 valid from 10 uV, incl. the sense amplifier's worst offset | <= 20 ns | | 7.04 ns in the run's own log; two transients stopped, run voided | | bench | pending |
+| 4 differential noise at the decision (estimate) | >= 0.7 mV | CI_NOISE_TT | CI_NOISE_SS | CI_NOISE_FF | CI | met |
+| 5 power after the search, worst of c = 0, 15, 16, 17, 31 (core only) | <= 5 uW | 4.93 uW | | | bench | met; the logic's share is pending |
+| 5 energy per bit (stretch) | 200 fJ | 493 fJ | | | bench | stretch, unmet |
 | 6 model entropy / agreement | >= 0.90 / <= 0.2 mV | | | | | model not built, pending |
-| function, typical: entropy of 1024 bits given the previous bit | >= 0.90 | 0.9995 (code 2112, DONE at 77.3 us) | | | CI | met |
-| function, every corner: 256 bits | >= 0.90 | 0.9991 | 0.9995 | 0.9997 | CI | met |
+| function, typical: entropy of 1024 bits given the previous bit | >= 0.90 | CI_FTT | | | CI | met |
+| function, every corner: 256 bits | >= 0.90 | CI_F1 | CI_F2 | CI_F3 | CI | met |
 
-The fine delay cell's own figures (`benches/delay.sp` and `runs/codestep.sp`, review runs under
-`runs/`): the release delay at F = 64 is 1.19 ns at tt, 3.70 ns at
-ss_cold and 0.53 ns at ff_hot; every step is positive (3.7 to 5.2 ps at tt, 14.4 to 17.2 ps at
-ss_cold, 1.1 to 2.1 ps at ff_hot); static current 88 / 43 / 147 nA and 29 / 18 / 45 fJ a cycle
-per cell. In the code-step run the first release after a change differs from the fourth by up to
-112 ps at tt, 1.36 ns at ss_cold and 76 ps at ff_hot (several fine steps), which is why the
-one-vote search misses row 1.
+The fine span and its ratio to one coarse step, from the code-step run's trips (whole core,
+`runs/codestep_core.*.txt`): the whole span F = 0 to 127 is 7.97 mV at tt, 8.89 mV at ss_cold
+and 7.15 mV at ff_hot (trim bench), against a largest measured single coarse step (c = 15 to
+16) of 2.76, 1.66 and 4.06 mV, ratios 2.9, 5.4 and 1.8. The delay is compressive, so the half
+the search can use after its coarse phase (F = 64 to 127) is only 2.3 mV at tt, less than a
+coarse step; this is why one tt run ends at F = 127 (doc/design_review.rst, V-1).
 
+The fine delay cell's own figures (`benches/delay.sp`, `runs/delay.*.txt`, schematic): the
+release delay at F = 64 is 1.42 ns at tt, 2.79 ns at ss_cold and 0.84 ns at ff_hot; every step
+is positive (0.69 to 4.56 ps at tt, 1.75 to 10.4 ps at ss_cold, 0.31 to 2.30 ps at ff_hot);
+33 / 30 / 63 fJ a cycle per cell, the ff_hot figure with 141 nA of varactor leakage. In the
+cell's code-step run (`runs/codestep.*.txt`) the first release after a change and the fourth
+agree within 0.5 ps.
 
 ## Two commands
 
@@ -126,17 +129,15 @@ toggling, each block on its own supply (`runs/energy.sp`, schematic, output in
 
 | block | plan's line | measured | against the line |
 |---|---|---|---|
-| latch, trim legs, tail (with the precharge rails and all static bias) | 100 fJ | 272 fJ | +172 % |
-| two delay cells | 120 fJ | 59 fJ | within |
-| clock generator incl. the PRD delay | 80 fJ | 112 fJ | +40 % (the JS hold adds ~5 fJ) |
+| latch, trim legs, tail (with the precharge rails and all static bias) | 100 fJ | 267 fJ | +167 % |
+| two delay cells | 120 fJ | 67 fJ | within |
+| clock generator incl. the PRD delay | 80 fJ | 116 fJ | +45 % |
 | sense amplifier + SR latch | 40 fJ | 36 fJ | within |
-| total | 390 fJ (3.9 uW) | 480 fJ (4.80 uW) | +23 % |
+| total | 390 fJ (3.9 uW) | 485 fJ (4.85 uW) | +24 % |
 
-A fine DAC that is in force in the next cycle (current steering into the starving gate's
-diode) was built and measured and is not in the tree: at a bias the power row can
-afford (~86 nA a cell, core 4.91 uW) its first release after a 0 -> 127 step was still 23 ps off
-at tt, and with ~226 nA a cell (0.86 ps off) the core drew 5.34 uW. notes/failures.md and the
-review table (F-1 to F-7) give the figures and the faults found in it.
+The delay pair costs 67 fJ against the earlier diode-DAC pair's 59 fJ: each release now charges
+its MIM and the varactor bank behind it, and no static bias runs. The core is still over the
+3.8 uW that would leave room for the search logic (pending, core_power_target).
 
 ## CI time
 

@@ -59,5 +59,5 @@ pulse reads the bit and the fine cell's bank node still floats, so a large fine-
 disturbs side A's precharge gate during that sensing (at ff_hot, 1.98 V and 85 C, by up to
 0.65 V) and the bit sensed at that edge may be wrong. The search discards it as stale; after an
 override, discard the first bit too. At ff_hot the fine cell's varactor bank
-leaks from its code lines into the well, ~0.27 uA a cell at F = 0 and ~0.14 uA at F = 64
-(reviewer's deck, schematic), which the typical power row does not see.
+leaks from its code lines into the well: 141 nA a cell at F = 64 (runs/delay.ff_hot.txt,
+schematic) and about twice that at F = 0, which the typical power row does not see.
