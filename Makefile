@@ -73,4 +73,10 @@ runs: tools
 	run legs.tt legs tt; run energy.tt energy tt; \
 	run trip_mid.tt trip_mid tt; run trip_mid.tt.mismatch trip_mid tt "--samples 20 -j 2"; \
 	run margin.tt margin tt; run margin.ss_cold margin ss_cold; run margin.ff_hot margin ff_hot; \
-	run saff_offset.ss_cold.mismatch saff_offset ss_cold "--samples 20 -j 2"
+	run saff_offset.ss_cold.mismatch saff_offset ss_cold "--samples 20 -j 2"; \
+	$(PYTHON) runs/codestep_core.py; \
+	run codestep_core.tt codestep_core tt; run codestep_core.ss_cold codestep_core ss_cold; \
+	run codestep_core.ff_hot codestep_core ff_hot; \
+	run residual.tt residual tt; run residual.ss_cold.mismatch residual ss_cold "--samples 5 -j 1"; \
+	run residual_win5.tt residual_win5 tt; \
+	run residual_win5.ss_cold.mismatch residual_win5 ss_cold "--samples 5 -j 2"

@@ -4,8 +4,8 @@ Design review
 The design was reviewed by readers who had no part in it: on the plan before any circuit existed
 (DR-1 to DR-13), on the first whole circuit (DR-14 to DR-19), on the next steps (DR-20 to
 DR-24), in a second reading of the plan (C-1 to C-3), on a steered fine DAC that was built,
-measured and not landed (F-n), and on the landed fine delay cell with its switched varactor bank
-(V-n). Each row names the failing case, its severity, the fix, the test or run that covers it and
+measured and not landed (F-n), and on a fine delay cell with a switched varactor bank that was
+built, drawn and run in CI, then taken out (V-n). Each row names the failing case, its severity, the fix, the test or run that covers it and
 its state today. Benches run in CI through ``signoff run signoff/trng.toml``; runs under
 ``runs/`` are made by ``make runs`` and committed with the command that made them. Every figure
 is a schematic simulation.
@@ -27,7 +27,7 @@ is a schematic simulation.
        before; add CKS-to-BIT.
      - ``benches/resolve.sp`` (ss_cold)
      - bench in CI; 7.71 ns in its own log, but one bisection transient stops at a clock edge
-       at ss_cold (pending)
+       at ss_cold (pending); with the varactor cell 7.04 ns, stopped at the clock's rising corner
    * - DR-2
      - A 0.5 ps fine step could not be built at the budgeted energy.
      - serious
@@ -99,16 +99,18 @@ is a schematic simulation.
      - lesser
      - One trip re-run with the time step halved.
      - ``runs/trip_mid.sp``
-     - 0.00003 mV shift with the earlier delay cell; to be re-run
+     - 0.00003 mV shift with the earlier delay cell; not re-run with the new cell
    * - DR-14
      - The fine code was not in force when the search voted on it (the DAC node settled in
        ~1.5 us), so 5 of 15 mismatch runs ended over 0.3 mV.
      - serious
-     - A DAC steered between the diode and a matched dump so no slow node moves; built and
-       measured, not landed (notes/failures.md, F-1 to F-7).
-     - ``runs/codestep.sp`` (first release after a change against the fourth) at three corners
-     - open: the landed diode-leg DAC's figures are in ``runs/codestep.*.txt``; coarse steps
-       not run
+     - Two fixes were built and taken out: a steered DAC (F-n) and a varactor cell with no bias
+       node (V-n), which was in force in the next release but compressive, so the search at
+       F = 64 could not recover a coarse step (CI of 5de5355: function_tt 0.81, power 5.01 uW).
+     - ``runs/codestep.sp`` (the cell) and ``runs/codestep_core.sp`` (the whole core, fine and
+       coarse steps) at three corners
+     - open: the landed diode-leg DAC's figures are in ``runs/codestep.*.txt``; the whole-core run
+       has no result (pending, fine_code_step)
    * - DR-15
      - A disabled trim bit left a node held by nanoamperes; ngspice stopped there at ss_cold.
      - serious
@@ -121,7 +123,7 @@ is a schematic simulation.
      - serious
      - Core <= 3.8 uW on the drawn core.
      - ``benches/power.sp``
-     - pending (README energy table)
+     - pending (README energy table); the varactor cell raised it to 5.01 uW in CI
    * - DR-17
      - Reach was 3.8 sigma at ss_cold.
      - lesser
@@ -247,8 +249,9 @@ is a schematic simulation.
      - Run the coarse phase at F = 0 so the fine search uses the whole span. Tried: the first
        three samples a corner ended at 0.94 and 0.36 mV (ss_cold) and 0.39 mV (tt), worse than at
        F = 64, so it was reverted; a wider upper half (a less compressive delay) is the fix left.
-     - ``benches/residual.sp`` at three corners, five samples each
-     - open (pending, residual_offset)
+     - ``benches/residual.sp`` at three corners, five samples each; CI's function rows
+     - confirmed in CI of 5de5355: the nominal tt search at WIN = 5 ended at c = 15, F = 127
+       (entropy 0.81); the cell was taken out
    * - V-2
      - Coarse steps are uneven (1.18 to 5.20 mV at ff 1.98 V 0 C) and the k = 7 -> 8 carry steps
        back at tt, ff_hot and ff 1.98 V 0 C (-0.15 / -0.43 / -1.50 mV); the whole fine span at

@@ -32,10 +32,11 @@ The search starts on the third CLK rising edge after RST_N rises (reset synchron
 | 5 (default) | 63 | 64 | 77.3 us |
 | 7 | 255 | 256 | 307.7 us |
 
-The fine trim (trng_delay) has no bias node: a new fine code changes the switched varactor
-load on the release node and is in force in the next release. Noise sets a least usable window:
-a short window leaves too few votes against the ~1 mV of decision noise, and the failure rate
-against WIN comes from the model, which is not built yet. Use the default WIN = 5.
+The fine trim DAC (trng_delay) settles with a time constant of ~0.3 us after a code change, so a
+trial code is not fully in force in the cycle the search votes on. The residual-offset row, run
+at WIN = 0, is unmet for that reason (README). Noise also sets a least usable window: a short
+window leaves too few votes against the ~1 mV of decision noise, and the failure rate against
+WIN comes from the model, which is not built yet. Use the default WIN = 5.
 
 ## Override procedure
 
@@ -53,11 +54,3 @@ CODE always reads back the code applied now.
 Coarse c (5 bits, offset binary), k = c - 16: k > 0 enables |k| units of pull-up on node A and
 pull-down on node B (A, and BIT = 1, more likely); c = 0 acts as k = -15. Fine F (7 bits) delays
 A's release (larger F = A more likely); F = 64 matches the fixed replica on B.
-
-A code change takes effect at the next release. Codes change on CLK rising, while the sense
-pulse reads the bit and the fine cell's bank node still floats, so a large fine-code change
-disturbs side A's precharge gate during that sensing (at ff_hot, 1.98 V and 85 C, by up to
-0.65 V) and the bit sensed at that edge may be wrong. The search discards it as stale; after an
-override, discard the first bit too. At ff_hot the fine cell's varactor bank
-leaks from its code lines into the well: 141 nA a cell at F = 64 (runs/delay.ff_hot.txt,
-schematic) and about twice that at F = 0, which the typical power row does not see.

@@ -139,9 +139,21 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
   with "timestep too small" at the trim's node ZDA3 (a disabled bit's node between its off enable
   switch and its current source, held only by that source's leakage), and signoff voids a run
   with any ngspice error; the deck's own figure was 7.71 ns.
-- Cause: a nearly floating node at the clock edge that ends cycle 2, under reltol 1e-4 and
-  vntol 1e-7. Not mended yet (listed in pending): give the node a defined level or loosen vntol
-  for the bisection runs, then re-run the row.
+- Cause first taken: a nearly floating node at the clock edge that ends cycle 2. Three mends of
+  the circuit did not remove the stop: every trim pull-down node held, the clock generator's JS
+  held while EVAL is high, and a fine delay cell with no weakly held node. With the new cell two
+  transients of the bisection (low time 10.625 ns, both signs) stop at 110.925 ns, exactly the
+  bench clock's rising corner, naming driven nodes (the replica delay's FB6, the clock
+  generator's J); the run's own figure is 7.04 ns. The stop follows the clock edge's instant,
+  not a node, so the next step is the bench's source and its breakpoint, with no tolerance
+  loosened (pending).
+
+## Whole-core code-step run killed for memory
+- Failure: the first runs of runs/codestep_core.sp at three corners grew to 8 to 12 GB and the
+  kernel killed two of them after ~45 minutes.
+- Cause: the deck's `reset` (which makes the altered trip parameters take effect) also dropped
+  its save list, so the 150 us transient kept every node.
+- Fix: the deck saves its four nodes again after the reset.
 
 ## Fine DAC in force within a cycle (five attempts)
 - Failure 1: a current-steering DAC into VN with the units' drains switched between VN and VSS.
@@ -185,6 +197,12 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
   2.44 mV left. Running the coarse phase at F = 0 instead made three of nine runs worse (0.94,
   0.36 and 0.39 mV) and was reverted. A less compressive delay (a larger MIM against the bank,
   which costs energy the power row lacks) is the fix left.
+- Failure 9: CI of the varactor cell (commit 5de5355) failed three met rows. On nominal devices at
+  WIN = 5 the noisy coarse vote at the balanced code went to c = 15, and F = 64 to 127 could not
+  make up one coarse step, so the search ended at F = 127 (function_tt 0.81; function_corners 0
+  at ff_hot); the power row read 5.01 uW at c = 0 and 31. Fix: the diode-leg cell is back in the
+  tree; the varactor cell, its layout and configuration are in commit cbf7672 for its next
+  version, which needs a fine half-span above the largest coarse step and less energy.
 
 ## Node names that are also port names
 - Failure: the dump's base chain, with inner nodes f1 .. f24, carried 17 pA instead of 43 nA and
