@@ -1,7 +1,8 @@
 # nought-flip: build, run and check.
 #   make            the whole macro at typical: power-up, search, bits (prints DONE, code, entropy)
 #   make check      everything CI checks: builds from source, unit tests, the logic smoke test,
-#                   signoff run of signoff/trng.toml whole; prints signoff/pending
+#                   signoff run of each drawn cell's configuration and of signoff/trng.toml
+#                   whole; prints signoff/pending
 #   make layout     the drawn cells' GDS under build/layout (never committed)
 #   make runs       the design-review runs recorded under runs/ (outside CI)
 # signoff is the project's sign-off command (installed on the machine; `signoff help`).
