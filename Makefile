@@ -5,6 +5,8 @@
 #                   whole; prints signoff/pending
 #   make layout     the drawn cells' GDS under build/layout (never committed)
 #   make runs       the design-review runs recorded under runs/ (outside CI)
+#   make crossings  each block's shortest bench at the crossing corners, under runs/crossings/
+#   make snapshots  the layout PNGs in doc/ from build/layout
 # signoff is the project's sign-off command (installed on the machine; `signoff help`).
 
 SHELL := /bin/bash
@@ -17,7 +19,7 @@ CONFIG := signoff/trng.toml
 
 include mk/cosim.mk
 
-.PHONY: all macro check tools unit layout signoff-run cell-runs runs clean
+.PHONY: all macro check tools unit layout snapshots signoff-run cell-runs runs crossings clean
 
 all: macro
 
@@ -50,6 +52,12 @@ layout: tools
 	    || { tail -n 20 build/layout/$$(basename $$s .tcl).log; exit 1; }; \
 	  tail -n 1 build/layout/$$(basename $$s .tcl).log; done
 
+# layout pictures for the documents
+PYTHON_EXE ?= python3
+snapshots: layout
+	@for s in $(LAYOUTS); do n=$$(basename $$s .tcl); \
+	  $(PYTHON_EXE) layout/snapshot.py build/layout/$$n.gds doc/layout_$$n.png || exit 1; done
+
 # each drawn cell's own configuration (kind analog)
 CELL_CONFIGS := $(filter-out $(CONFIG) signoff/trng.limits.toml,$(wildcard signoff/*.toml))
 cell-runs: tools layout
@@ -81,3 +89,15 @@ runs: tools
 	run residual.tt residual tt; run residual.ss_cold.mismatch residual ss_cold "--samples 5 -j 1"; \
 	run residual_win5.tt residual_win5 tt; \
 	run residual_win5.ss_cold.mismatch residual_win5 ss_cold "--samples 5 -j 2"
+
+# Crossing corners (outside CI), each written to runs/crossings/<bench>.<corner>.txt with the
+# command that made it on its first line.
+CROSS := runs/crossings.toml
+CROSS_CORNERS := ss_hv_cold ss_lv_hot ff_lv_hot ff_hv_cold sf fs
+CROSS_BENCHES := latch trim_cell delay clkgen saff
+crossings: tools
+	@mkdir -p runs/crossings
+	@run() { f=runs/crossings/$$1.$$2.txt; echo "# $(SIGNOFF) sim $(CROSS) $$1 --corner $$2" > $$f; \
+	  $(SIGNOFF) sim $(CROSS) $$1 --corner $$2 --out build/signoff/crossings.$$1.$$2 >> $$f 2>&1; tail -n 2 $$f; }; \
+	for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do run $$b $$c; done; done; \
+	run trim ff_hot_rc_high; run trim ss_cold_rc_low

@@ -17,8 +17,8 @@ XT A B EVAL VBP UPA0 UPA1 UPA2 UPA3 DNA0 DNA1 DNA2 DNA3 UPB0 UPB1 UPB2 UPB3 DNB0
 XS CKS A B BIT BITN VDD VSS trng_saff
 * estimated wire loads between the blocks (schematic only)
 CWPRD PRD VSS 2f $ estimate: clock generator to both delay cells
-CWPA PRA_N VSS 1f $ estimate: delay A to precharge switch A
-CWPB PRB_N VSS 1f $ estimate: delay B to precharge switch B
+CWPA PRA_N VSS 1.5f $ estimate: delay A's output to precharge switch A
+CWPB PRB_N VSS 1.5f $ estimate: delay B's output to precharge switch B
 CWEV EVAL VSS 2f $ estimate: clock generator to tail switch and trim EVAL switches
 CWCK CKS VSS 1f $ estimate: clock generator to sense amplifier
 CWBIT BIT VSS 1f $ estimate: sense amplifier to the logic's input

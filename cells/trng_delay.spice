@@ -79,9 +79,6 @@ XPIN M IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218
 XPS OUT VP M VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * precharge path: minimum NMOS, OUT low within ~0.1 ns of IN rising
 XNIN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-CWO OUT VSS 0.5f $ estimate: output wiring inside the cell
-CWM M VSS 0.3f $ estimate: internal wiring
-CWN VN VSS 2.0f $ estimate: the DAC's common node wiring
 .ends trng_delay
 
 * unit diode of the code and its binary tree (repeated instances, each its own mismatch draw)
