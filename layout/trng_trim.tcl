@@ -75,10 +75,11 @@ foreach {kind well contact} {ptap psd psc ntap nsd nsc} {
 load trng_trim -silent
 snap internal
 
-# list rows of one bank
-# An entry is {unit drain gate source}, {ptap} or {ntap}; own side A, the other side B. A segment
-# starts both rows at the same x. Bit k: its sources, then its switches and enable inverters.
-set segments {}
+# list groups of one bank
+# A group is {name nrow prow}; an entry is {unit drain gate source}, {ptap}, {ntap} or {gap W}
+# (W um left free), own side A, the other side B. A group starts both rows at the same x.
+# Bit k: its sources, then its switches and enable inverters.
+set groups {}
 foreach k {3 2 1 0} {
     set nrow [list ptap]
     set prow [list ntap]
@@ -94,13 +95,19 @@ foreach k {3 2 1 0} {
     lappend nrow [list nmin ZDA$k DNA${k}_N VSS] [list nmin ZDA DNA$k ZDA$k]
     lappend nrow [list nmin DNA${k}_N DNA$k VSS] [list nmin UPA${k}_N UPA$k VSS]
     lappend prow [list pmin DNA${k}_N DNA$k VDD] [list pmin UPA${k}_N UPA$k VDD]
-    lappend segments $nrow $prow
+    lappend groups bit$k $nrow $prow
 }
 
 # add latch-side switches
-lappend segments [list ptap {nmin ZDA GB VSS} {nmin ZDA EVB VSS} {nmin YDA EVB VSS} \
-    {nmin YDA B ZDA} {nmin A EVAL YDA} {nmin GA A VSS} {nmin HA GA VSS} ptap] \
-    [list ntap {pmin XUA HA VDD} {pmin A GA XUA} {pmin GA A VDD} {pmin HA GA VDD} ntap]
+# The nets that cross the axis (A, B, GA, GB) have their columns in a spine between the two
+# halves of the latch side, with nothing else in it but the column of HA and HB. The shared
+# devices stand before the latch side, so that no track but the latch's and the rails' runs
+# through the spine.
+lappend groups shared {} {}
+lappend groups latch {ptap {nmin ZDA GB VSS} {nmin ZDA EVB VSS} {nmin YDA EVB VSS} {nmin YDA B ZDA}
+    {nmin A EVAL YDA}} {{gap 2.75} ntap {pmin XUA HA VDD} {pmin A GA XUA}}
+lappend groups spine {{gap 5.6}} {{gap 5.6}}
+lappend groups hold {{nmin GA A VSS} {nmin HA GA VSS} ptap} {{pmin GA A VDD} {pmin HA GA VDD} ntap}
 
 # add shared devices
 # Bank A carries the pull-down bias, bank B the reset inverter.
@@ -113,8 +120,46 @@ proc side_net {net side} {
     return [string map {A B B A} $net]
 }
 
+# set link columns
+# A column's x is given from its group's right edge, k standing for the bit. A net that stays in
+# its half has its B twin in the same column; a net that crosses the axis has its own. The spine
+# reads the same turned half a turn (A for B, GA for GB, HA in the middle for HB), and a track of
+# A or B reaches both their columns (GA and GB likewise), so twins have the same length.
+set columns {
+    bit    {DNAk_N -2.83 DNAk -2.13 UPAk_N -1.33 UPAk -0.63}
+    spine  {GA -5.2 A -3.8 HA -2.8 B -1.8 GB -0.4}
+    shared {VDD -4.5 VSS -3.8 VBP -3.1 NBT -2.4 EVAL -1.7 EVB -1.0}
+}
+set partner [dict create A B B A GA GB GB GA]
+
+# set track table
+# Metal2 tracks of each channel kind, side A's names, counted up from the channel's bottom in bank A
+# and down from its top in bank B; the nets of one entry share the track. In the spine A and B have
+# no switching neighbour, and the shared devices' own tracks lie beside a rail.
+set tracks {
+    NG  {{GB DNAk_N} {EVB UPAk} {GA} {EVAL DNAk} {B} {NBT} {A}}
+    NSD {{A DNAk_N NBT EVB} {VSS} {GA UPAk_N} {ZDA} {HA ZDAk YDA}}
+    PSD {{HA NUAk} {XUA} {GA UPAk_N} {VDD} {A DNAk_N NBT EVB}}
+    PG  {{A UPAk} {VBP} {GA DNAk} {HA UPAk_N EVAL}}
+}
+dict for {kind entries} $tracks {
+    set index 0
+    foreach entry $entries {
+        foreach name $entry {
+            foreach k {0 1 2 3} {
+                foreach side {A B} {
+                    dict set track_index ${kind}_$side [side_net [string map [list k $k] $name] $side] $index
+                }
+            }
+        }
+        incr index
+    }
+    set tracks_in($kind) $index
+}
+
 # set row reaches
-# Channels run bottom to top: NG_A N_A NSD_A PSD_A P_A PG_A | PG_B P_B PSD_B NSD_B N_B NG_B.
+# Channels run bottom to top: NG_A N_A NSD_A PSD_A P_A PG_A | PG_B P_B PSD_B NSD_B N_B NG_B, bank B
+# the mirror of bank A about the axis between them.
 # An N row reaches 2.2 um from its gate-side diffusion edge (the 2 um capacitor), a P row 0.7.
 set row_reach(N) 2.2
 set row_reach(P) 0.7
@@ -128,9 +173,12 @@ set terminals {}
 set placed {}
 proc place_row {side row entries x} {
     global unit spacing_diffusion terminals placed
-    set flip [expr {$side eq "B" ? -1 : 1}]
     foreach entry $entries {
         set kind [lindex $entry 0]
+        if {$kind eq "gap"} {
+            set x [expr {$x + [lindex $entry 1] + $spacing_diffusion}]
+            continue
+        }
         set width [dict get $unit $kind width]
         set xc [expr {$x + $width / 2.0}]
         if {$kind in {ptap ntap}} {
@@ -159,24 +207,18 @@ proc place_row {side row entries x} {
 }
 
 # lay out both banks
-# Bank B is bank A's mirror about the horizontal axis, so every A device has its B twin at the
-# same x. Bit k is 2^k unit devices, never a merged finger.
+# Every A device has its B twin at the same x. Bit k is 2^k unit devices, never a merged finger.
 set x 0.3
-foreach {nrow prow} $segments {
-    set xn [place_row A N $nrow $x]
-    set xp [place_row A P $prow $x]
-    place_row B N $nrow $x
-    place_row B P $prow $x
-    set x [expr {max($xn, $xp) + 0.4}]
+foreach {name nrow prow} $groups {
+    set start $x
+    foreach side {A B} {
+        if {$name eq "shared"} { lassign $shared($side) nrow prow }
+        set x [expr {max($x, [place_row $side N $nrow $start], [place_row $side P $prow $start])}]
+    }
+    set right($name) [expr {$x - $spacing_diffusion}]
+    set x [expr {$x + 0.4}]
 }
-set xend $x
-foreach side {A B} {
-    lassign $shared($side) nrow prow
-    set xn [place_row $side N $nrow $xend]
-    set xp [place_row $side P $prow $xend]
-    set x [expr {max($x, $xn, $xp)}]
-}
-set width [expr {$x + 0.3}]
+set width [expr {$x - 0.4 - $spacing_diffusion + 0.3}]
 
 # collect nets of each channel
 set channels {NG_A N_A NSD_A PSD_A P_A PG_A PG_B P_B PSD_B NSD_B N_B NG_B}
@@ -186,84 +228,87 @@ foreach t $terminals {
     set xs {}
     if {[dict exists $netx $channel $net]} { set xs [dict get $netx $channel $net] }
     dict set netx $channel $net [lappend xs $x]
-    dict lappend span $net [lsearch $channels $channel]
 }
 
-# choose link columns
-# A net in several channels gets one metal3 column over all of them, at the free column
-# nearest its terminals' mean.
-puts "trng_trim: choosing link columns"
-set columns {}
-dict for {net indices} $span {
-    set low [tcl::mathfunc::min {*}$indices]
-    set high [tcl::mathfunc::max {*}$indices]
-    if {$low == $high} continue
-    set sum 0.0
-    set count 0
-    foreach t $terminals {
-        if {[lindex $t 1] eq $net} { set sum [expr {$sum + [lindex $t 2]}]; incr count }
-    }
-    set want [expr {round(($sum / $count - 0.5) / $pitch_column)}]
-    for {set step 0} {$step < 400} {incr step} {
-        set column [expr {$want + (($step % 2) ? ($step + 1) / 2 : -$step / 2)}]
-        set cx [expr {0.5 + $column * $pitch_column}]
-        if {$cx < 0.4 || $cx > $width - 0.4} continue
-        set free 1
-        foreach c $columns {
-            lassign $c other olow ohigh
-            if {$other == $column && $olow <= $high && $low <= $ohigh} { set free 0; break }
-        }
-        if {$free} break
-    }
-    lappend columns [list $column $low $high]
-    dict set link $net [list $cx $low $high]
-}
-
-# pack tracks
-# Each net's metal2 track spans its terminals and its column; nets whose spans do not meet share
-# a track, packed from the left.
-puts "trng_trim: packing tracks"
-set tracks_in {}
+# place link columns
 dict for {channel pairs} $netx {
-    set spans {}
+    foreach net [dict keys $pairs] { dict lappend span $net [lsearch $channels $channel] }
+}
+set colx {}
+foreach {name entries} $columns {
+    foreach {group bit} [expr {$name eq "bit" ? {bit3 3 bit2 2 bit1 1 bit0 0} : [list $name {}]}] {
+        foreach {net dx} $entries {
+            set net [string map [list k $bit] $net]
+            dict set colx $net [expr {$right($group) + $dx}]
+            # a net of bank A alone lends its column to its B twin
+            if {[tcl::mathfunc::max {*}[dict get $span $net]] < 6} {
+                dict set colx [side_net $net B] [dict get $colx $net]
+            }
+        }
+    }
+}
+
+# span tracks
+# Each net's metal2 track spans its terminals and its columns.
+dict for {channel pairs} $netx {
     dict for {net xs} $pairs {
-        if {[dict exists $link $net]} { lappend xs [lindex [dict get $link $net] 0] }
-        lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+        if {![dict exists $track_index $channel $net]} { error "trng_trim: $net has no track in $channel" }
+        if {[dict exists $colx $net]} { lappend xs [dict get $colx $net] }
+        if {[dict exists $partner $net]} { lappend xs [dict get $colx [dict get $partner $net]] }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        dict set track $channel $net [list [dict get $track_index $channel $net] $x1 $x2]
     }
-    set ends {}
-    foreach s [lsort -real -index 1 $spans] {
-        lassign $s net x1 x2
-        set index 0
-        while {$index < [llength $ends] && [lindex $ends $index] + 0.3 > $x1} { incr index }
-        if {$index == [llength $ends]} { lappend ends $x2 } else { lset ends $index $x2 }
-        dict set track $channel $net [list $index $x1 $x2]
+}
+
+# check tracks and columns
+# Nets on one track keep 0.3 um apart; every net in two channels has a column.
+dict for {channel nets} $track {
+    dict for {net t} $nets {
+        lassign $t index x1 x2
+        dict for {other o} $nets {
+            lassign $o oindex ox1 ox2
+            if {$other ne $net && $oindex == $index && $ox1 < $x2 + 0.3 && $x1 < $ox2 + 0.3} {
+                error "trng_trim: $net and $other meet on track $index of $channel"
+            }
+        }
     }
-    dict set tracks_in $channel [llength $ends]
+}
+dict for {net indices} $span {
+    if {[llength [lsort -unique $indices]] > 1 && ![dict exists $colx $net]} {
+        error "trng_trim: $net has no column"
+    }
 }
 
 # stack channels and rows
+# Bank A is stacked from y = 0 up to the axis; bank B is its mirror.
 set y 0.0
-foreach channel $channels {
-    if {[string match N_? $channel] || [string match P_? $channel]} {
-        lassign [split $channel _] kind side
-        set up [expr {($kind eq "P") == ($side eq "A")}]
+foreach channel [lrange $channels 0 5] {
+    lassign [split $channel _] kind
+    if {$kind in {N P}} {
+        set up [expr {$kind eq "P"}]
         set reach $row_reach($kind)
         # find gate-side edge of the row
-        set anchor($kind$side) [expr {$up ? $y + $reach : $y + $gate_reach}]
-        set dir($kind$side) [expr {$up ? -1 : 1}]
-        set bottom($kind$side) $y
+        set anchor(${kind}A) [expr {$up ? $y + $reach : $y + $gate_reach}]
+        set dir(${kind}A) [expr {$up ? -1 : 1}]
+        set bottom(${kind}A) $y
         set y [expr {$y + $reach + $gate_reach}]
-        set top($kind$side) $y
     } else {
-        set base($channel) [expr {$y + 0.35}]
-        set n [expr {[dict exists $tracks_in $channel] ? [dict get $tracks_in $channel] : 0}]
-        set y [expr {$y + 0.4 + $n * $pitch_track}]
+        set base($kind) [expr {$y + 0.35}]
+        set y [expr {$y + 0.4 + $tracks_in($kind) * $pitch_track}]
     }
 }
-set height $y
+set axis $y
+set height [expr {2 * $axis}]
+foreach kind {N P} {
+    set anchor(${kind}B) [expr {2 * $axis - $anchor(${kind}A)}]
+    set dir(${kind}B) [expr {-$dir(${kind}A)}]
+}
 proc track_y {channel net} {
-    global track base pitch_track
-    return [expr {$base($channel) + [lindex [dict get $track $channel $net] 0] * $pitch_track}]
+    global track base pitch_track axis
+    lassign [split $channel _] kind side
+    set y [expr {$base($kind) + [lindex [dict get $track $channel $net] 0] * $pitch_track}]
+    return [expr {$side eq "A" ? $y : 2 * $axis - $y}]
 }
 
 # draw devices
@@ -288,7 +333,7 @@ foreach p $placed {
 }
 
 # cover both PMOS rows with nwell
-rect nwell 0 [expr {$bottom(PA) - 0.2}] $width [expr {$top(PB) + 0.2}]
+rect nwell 0 [expr {$bottom(PA) - 0.2}] $width [expr {$height - $bottom(PA) + 0.2}]
 
 # drop terminals to their tracks
 puts "trng_trim: wiring [llength $terminals] terminals"
@@ -313,8 +358,9 @@ dict for {channel nets} $track {
 }
 
 # paint link columns
-dict for {net l} $link {
-    lassign $l cx low high
+# Columns whose spans overlap must keep the metal3 pitch.
+set drawn {}
+dict for {net cx} $colx {
     set ys {}
     foreach channel $channels {
         if {[dict exists $track $channel $net]} {
@@ -325,6 +371,14 @@ dict for {net l} $link {
     }
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - $via2_half - 0.05}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + $via2_half + 0.05}]
+    foreach {other o} $drawn {
+        lassign $o ox oy1 oy2
+        if {abs($ox - $cx) < $pitch_column && $oy1 < $y2 + 0.3 && $y1 < $oy2 + 0.3} {
+            error "trng_trim: columns of $net and $other too close"
+        }
+    }
+    lappend drawn $net [list $cx $y1 $y2]
+    dict set link $net [list $cx [lindex $ys 0]]
     rect m3 [expr {$cx - $link_half}] $y1 [expr {$cx + $link_half}] $y2
 }
 
@@ -334,8 +388,7 @@ set ports {A B EVAL VBP UPA0 UPA1 UPA2 UPA3 DNA0 DNA1 DNA2 DNA3 UPB0 UPB1 UPB2 U
 set index 0
 foreach port $ports {
     if {[dict exists $link $port]} {
-        lassign [dict get $link $port] cx low high
-        set channel [lindex $channels $low]
+        lassign [dict get $link $port] cx yk
         set layer m3
     } else {
         foreach channel $channels {
@@ -343,9 +396,9 @@ foreach port $ports {
         }
         lassign [dict get $track $channel $port] t x1 x2
         set cx [expr {($x1 + $x2) / 2.0}]
+        set yk [track_y $channel $port]
         set layer m2
     }
-    set yk [track_y $channel $port]
     box values [grid [expr {$cx - 0.1}]]um [grid [expr {$yk - 0.1}]]um [grid [expr {$cx + 0.1}]]um [grid [expr {$yk + 0.1}]]um
     label $port c $layer
     port make [incr index]
