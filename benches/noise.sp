@@ -30,6 +30,9 @@ Iac 0 A DC 0 AC 1
 * a nominal input for .noise (only the output noise is used)
 Vnin NIN 0 DC 0 AC 1
 Rnin NIN 0 1k
+* Start the metastable op between the rails: a drawn latch is not exactly symmetric, and from the
+* precharge state the op falls to a resolved state.
+.nodeset v(a)={0.4*vdd} v(b)={0.4*vdd}
 * the corner's temperature as a voltage, for kT
 Btk TK 0 V = temper
 Rtk TK 0 1meg

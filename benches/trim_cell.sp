@@ -1,7 +1,9 @@
 trim_cell: one pull-down leg of the drawn trim cell
 * Operating point during EVAL: A held at mid-supply and B at the supply by ideal sources, every
-* pull-up bit off. First bit 3 of side A's pull-down is enabled alone, then bit 0 alone; their
-* ratio is the drawn weight of bit 3, 8 unit fingers against 1.
+* pull-up bit off. First bit 3 of side A's pull-down is enabled alone, then bit 0 alone, then
+* neither; their ratio, each less the current with no bit on, is the drawn weight of bit 3, 8 unit
+* fingers against 1. With A at mid-supply the cut-off inverter on A sits mid-way, so A carries a
+* bit-independent current of up to ~20 nA at the N/P crossings, which the subtraction removes.
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Veval EVAL 0 {vdd}
@@ -36,8 +38,15 @@ alter Vd3 dc = 0
 alter Vd0 dc = $supply
 op
 let i_unit = -i(Va) * 1e9
-let weight = $leg / i_unit
-echo "i_unit_na = $&i_unit"
+set unit = $&i_unit
+
+* no bit
+alter Vd0 dc = 0
+op
+let i_none = -i(Va) * 1e9
+let weight = ($leg - i_none) / ($unit - i_none)
+echo "i_unit_na = $unit"
+echo "i_none_na = $&i_none"
 echo "weight3 = $&weight"
 .endc
 .end
