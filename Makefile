@@ -88,7 +88,7 @@ runs: tools
 	run codestep_core.ff_hot codestep_core ff_hot; \
 	run residual.tt residual tt; run residual.ss_cold.mismatch residual ss_cold "--samples 5 -j 1"; \
 	run residual_win5.tt residual_win5 tt; \
-	run residual_win5.ss_cold.mismatch residual_win5 ss_cold "--samples 5 -j 2"
+	run residual_win5.ss_cold.mismatch residual_win5 ss_cold "--samples 5 -j 5"
 
 # Crossing corners (outside CI), each written to runs/crossings/<bench>.<corner>.txt with the
 # command that made it on its first line.

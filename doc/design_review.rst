@@ -5,7 +5,8 @@ The design was reviewed by readers who had no part in it: on the plan before any
 (DR-1 to DR-13), on the first whole circuit (DR-14 to DR-19), on the next steps (DR-20 to
 DR-24), in a second reading of the plan (C-1 to C-3), on a steered fine DAC that was built,
 measured and not landed (F-n), and on a fine delay cell with a switched varactor bank that was
-built, drawn and run in CI, then taken out (V-n). Each row names the failing case, its severity, the fix, the test or run that covers it and
+built, drawn and run in CI, then taken out (V-n), and on the drawn cells and the corner runs
+made with them (L-n). Each row names the failing case, its severity, the fix, the test or run that covers it and
 its state today. Benches run in CI through ``signoff run signoff/trng.toml``; runs under
 ``runs/`` are made by ``make runs`` and committed with the command that made them. Every figure
 is a schematic simulation.
@@ -45,7 +46,8 @@ is a schematic simulation.
      - serious
      - sigma <= 10 mV, reach +-45 mV, node <= 12 fF aimed.
      - ``benches/noise.sp`` prints the node capacitance; ``runs/trip_mid.sp`` over 20 samples
-     - node 27 fF (noise row met); sigma 8.1 mV at tt; other corners pending (DR-17)
+     - node 30 fF with the drawn latch (noise row met); sigma 8.1 / 25.7 / 5.1 mV at tt /
+       ss_cold / ff_hot (DR-17, L-5)
    * - DR-5
      - A model table read from the sweep it is compared with cannot fail.
      - serious
@@ -129,7 +131,8 @@ is a schematic simulation.
      - lesser
      - sigma at three corners, reach >= 4.5 sigma aimed.
      - ``runs/trip_mid.sp`` with 20 samples at three corners
-     - pending
+     - run: sigma 8.1 / 25.7 / 5.1 mV, reach 5.0 / 1.2 / 12.5 sigma at tt / ss_cold / ff_hot;
+       missed at ss_cold (L-5, pending)
    * - DR-18
      - CI left no room for the drawn core, the model or the flow.
      - serious
@@ -302,3 +305,62 @@ is a schematic simulation.
      - None needed for the rows (power is judged at tt); stated in the datasheet.
      - ``benches/delay.sp`` energy at ff_hot
      - open (datasheet)
+   * - L-1
+     - The drawn trim's switched nodes carry ~100 fF of wiring (ZDA/ZDB 15 fF, XUA/XUB 17 to
+       19 fF, GA/GB 13 fF, EVB 12 fF, bit nodes up to 13 fF): with it in the core the power
+       bench gave 7.80 uW at tt and the legs acted by charge sharing (reach 118 mV).
+     - serious
+     - Each bit's units on shared diffusion next to its enable switch, the cut-offs beside the
+       latch's port; the core's energy brought down first.
+     - ``power`` and ``trim`` at tt with the drawn trim
+     - open; the drawn trim stays out of the macro's rows
+   * - L-2
+     - The drawn trim's A and B wiring was unequal (B to GB 4.1 fF against A to GA 1.1 fF), an
+       offset and a memory term.
+     - moderate
+     - A fixed symmetric track table: A 10.14 fF, B 10.23 fF, every twin within 0.01 fF except
+       GA/GB to VSS (4.09 against 4.62 fF).
+     - ``signoff extract signoff/trng_trim.toml``
+     - fixed
+   * - L-3
+     - The noise bench's metastable op fell to a resolved state with the drawn latch (a 1.62 V
+       split), so .noise ran at the wrong point; its figure (0.707 mV at ss_cold) passed by
+       chance.
+     - serious
+     - Start the op at 0.4 VDD on both nodes (.nodeset); the split is then under 1 uV.
+     - ``benches/noise.sp``: 0.91 mV tt, 0.80 mV ss_cold with the drawn latch
+     - fixed
+   * - L-4
+     - The drawn delay cell's extracted netlist has 442 transistors against 172 in the
+       schematic, which would roughly double every whole-core bench; its 64-unit base also
+       differs from the schematic's one 64-finger device away from tt (release 0.571 against
+       0.515 ns at ff_hot).
+     - moderate
+     - A project netlist with parallel fingers merged, or the base drawn as the schematic has
+       it; the schematic's base redrawn as units if the drawing stays.
+     - ``signoff/trng_delay.toml``, the cell's bench at three corners
+     - open; the drawn delay stays out of the macro's rows
+   * - L-5
+     - At ss_cold the untrimmed trip spreads 25.7 mV sigma over 20 samples (one sample 106 mV
+       off, 11.1 mV without it), against a reach of 31.4 mV: ~19 % of dies untrimmable on a
+       Gaussian fit. B's release time spreads 0.60 ns sigma there (0.11 ns at tt).
+     - serious
+     - Larger starving and mirror devices in the delay cells at the same current, or a release
+       that does not depend on a weak-inversion current; then repeat the run.
+     - ``runs/trip_mid.ss_cold.mismatch.txt`` (and tt, ff_hot)
+     - open
+   * - L-6
+     - At the N/P crossings the coarse bit 3 weighs 5.1 (sf) to 12.1 (fs) units against 8, so
+       the coarse code is not binary there.
+     - moderate
+     - Find the cause (the leg's series switches or the pull-down bias copy), then the trim
+       sweep at sf and fs.
+     - ``runs/crossings/trim_cell.*.txt``
+     - open
+   * - L-7
+     - A layout slip in the latch (a cross-coupling gate column on the wrong node) must not
+       pass.
+     - serious
+     - Planted layout fault in ``signoff/trng_latch.toml``.
+     - fault ``latch_gates_swapped``, caught by LVS
+     - caught

@@ -5,10 +5,11 @@ precharged cross-coupled latch makes one raw bit per cycle of a 10 MHz bench clo
 own bias is removed by a two-stage trim, coarse switched pull-up and pull-down legs on each node
 and a fine current-starved delay in one side's precharge release, found by an on-chip
 successive-approximation search at every power-up; there is no post-processing. Supply 1.62 to
-1.98 V, 0 to 85 C. The macro's rows run on transistor schematics. trng_trim is drawn and passes
-DRC and LVS in its own configuration; its extracted netlist is not yet in the macro's rows. It
-calibrates itself and makes bits at every corner, and the state of every row is in the table
-below.
+1.98 V, 0 to 85 C. The three core cells (trng_latch, trng_trim, trng_delay) are drawn and pass
+DRC and LVS in their own configurations. The macro's rows run the drawn latch's extracted
+netlist and the other cells' schematics: the drawn trim and delay cells are not in them yet (see
+Drawn cells). It calibrates itself and makes bits at every corner, and the state of every row
+is in the table below.
 
 ```
    CLK ──┬───────────────────────────────────────────────────────────────┐
@@ -59,6 +60,69 @@ per cell. In the code-step run the first release after a change differs from the
 one-vote search misses row 1.
 
 
+## Drawn cells
+
+Each cell is drawn by one Magic script in `layout/` and checked alone by `signoff run` of its
+own configuration (DRC in KLayout and Magic, LVS, capacitance-only extraction, one short row on
+the extracted netlist). The figures below are from those runs and from `signoff extract`.
+
+| cell | size | wiring on its main nodes (extracted) | own row, extracted against schematic | in the macro's rows |
+|---|---|---|---|---|
+| trng_latch | 252 um2 | A 4.31 fF, B 3.93 fF, A to B 1.89 fF | 5 mV start resolved in 3.68 ns at tt, 7.24 ns at ss_cold (2.46 and 4.70 ns) | yes |
+| trng_trim | 69.7 x 29.9 um | A 10.14 fF, B 10.23 fF (symmetric track table) | bit 3 against bit 0: 7.98 at tt (7.87 ss_cold, 7.99 ff_hot) | no |
+| trng_delay | 56.0 x 27.6 um | OUT 1.04 fF, M 0.75 fF, VN 127 fF | one unit step at F = 64: 4.05 ps at tt (4.11 ps) | no |
+
+The latch pairs are drawn common-centroid (ABBA) with dummies, the trim's legs and the delay
+cell's code fingers as repeated unit devices. A planted layout fault (a cross-coupling gate
+column tied to the wrong node) is caught by LVS in `signoff/trng_latch.toml`.
+
+With the drawn latch in the macro, `signoff sim` of single benches at tt (not CI) gave: power
+4.93 uW (4.79 on the schematic), reach 35.6 / 41.9 mV, largest fine step 0.179 mV, smallest
+0.102 mV, decision noise 0.91 mV at tt and 0.80 mV at ss_cold. The resolve bench at ss_cold
+still stops at a clock edge (pending).
+
+The drawn trim is not in the macro's rows because its switched nodes carry about 100 fF of
+wiring in all (its bit and cut-off nodes 12 to 19 fF each). With an earlier drawing of it in the
+core, the power bench gave 7.80 uW at tt and the legs acted partly by charge sharing (reach 118
+mV). The drawn delay cell is not in them because its extracted netlist has 442 transistors
+against the schematic's 172, which would roughly double every whole-core bench.
+
+## Yield
+
+The untrimmed trip's spread over 20 mismatch samples (`runs/trip_mid.*.mismatch.txt`,
+schematic) against the reach of the trim (CI of dbf526d, schematic):
+
+| corner | sigma | reach toward A / B | reach in sigma | untrimmable (Gaussian) |
+|---|---|---|---|---|
+| tt | 8.1 mV | 40.9 / 47.2 mV | 5.0 / 5.8 | 2.2e-7 |
+| ss_cold | 25.7 mV (11.1 mV without sample 16) | 31.4 / 36.6 mV | 1.2 / 1.4 (2.8 / 3.3) | 0.19 (0.003) |
+| ff_hot | 5.1 mV | 63.9 / 72.1 mV | 12.5 / 14.1 | below 1e-30 |
+
+Sample 16 at ss_cold sits 106 mV off mid code, beyond the reach, so that die cannot be trimmed.
+The spread of B's release time over the samples is 0.60 ns sigma at ss_cold against 0.11 ns at
+tt and 0.03 ns at ff_hot, which points to mismatch between the two starved delay cells as the
+cause. The yield aim of 4.5 sigma is met at tt and ff_hot and missed at ss_cold (pending).
+
+## Crossings
+
+`make crossings` runs each block's shortest bench at the crossing corners (`runs/crossings/`,
+schematic). Every block works at each of them.
+
+| bench | ss 1.98 V 0 C | ss 1.62 V 85 C | ff 1.62 V 85 C | ff 1.98 V 0 C | sf | fs |
+|---|---|---|---|---|---|---|
+| latch: 5 mV start resolved | 1.82 ns | 4.38 ns | 3.44 ns | 1.50 ns | 2.93 ns | 2.11 ns |
+| delay: smallest / largest step | 5.1 / 6.3 ps | 10.3 / 13.7 ps | 1.45 / 2.77 ps | 0.80 / 1.56 ps | 6.0 / 9.0 ps | 1.67 / 2.20 ps |
+| clock generator: margin | 898 ps | 1677 ps | 1094 ps | 620 ps | 937 ps | 1055 ps |
+| sense amplifier: errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| trim: bit 3 against bit 0 | 10.40 | 9.74 | 6.47 | 6.17 | 5.08 | 12.07 |
+
+The coarse weight of bit 3 moves from 8 to between 5.1 and 12.1 at the crossings (7.9 to 8.0 at
+tt, ss_cold and ff_hot), so the coarse code is not binary there. The fine span (3.4 to 9.8 coarse
+steps at the three corners) covers part of that gap; the trim sweep at the crossings is not run
+yet. The trim sweep with the passives' corners against the transistors' gives the same reach as
+with them matched (64.2 / 72.3 mV at ff 1.98 V 85 C with res and cap high, 31.4 / 36.7 mV at ss
+1.62 V 0 C with them low), since the core holds no resistor or capacitor of the kit.
+
 ## Two commands
 
 - `make` runs the whole macro at typical on transistors: power-up, the search in d_cosim at the
@@ -68,7 +132,8 @@ one-vote search misses row 1.
 - `make check` passes the tests: it builds everything from source (the Verilator library of the
   search logic for d_cosim, and the drawn cells' GDS with `make layout`), runs the unit tests of
   the project's own measurement code, the logic's d_cosim smoke test, `signoff run` of each drawn
-  cell's configuration (`signoff/trng_trim.toml`) and `signoff run signoff/trng.toml` whole; it
+  cell's configuration (`signoff/trng_latch.toml`, `trng_trim.toml`, `trng_delay.toml`) and
+  `signoff run signoff/trng.toml` whole; it
   prints `signoff/pending` and fails on SIGNOFF FAIL. `.ci/run` calls it.
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`), with ngspice 45,
@@ -82,13 +147,13 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 | path | what |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: trng_latch, trng_trim, trng_delay, trng_clkgen, trng_saff; trng_core wires them (included by decks, not a listed cell) |
-| layout/ | one Magic Tcl script a drawn cell, from the kit's device generators (`make layout`) |
+| layout/ | one Magic Tcl script a drawn cell, from the kit's device generators (`make layout`); snapshot.py draws the PNGs in doc/ (`make snapshots`) |
 | rtl/ | trng_search.sv (the search, synthesisable) and trng_search_cosim.sv (one input and one output vector for d_cosim) |
 | benches/ | plain ngspice decks, one a row (trim, residual with its body residual_body.inc, resolve, noise, power, macro_tt, macro), the blocks' own benches (delay, clkgen, saff, saff_offset, trim_cell for the drawn trim) and search_cosim.inc (the search logic in d_cosim); entropy.py scores a bit stream |
-| runs/ | the design review's recorded runs (`make runs`: legs, trip_mid, margin, delay, codestep, codestep_core, residual at WIN = 0 and 5, saff_offset, energy), their decks and outputs; codestep_core.sp is written by codestep_core.py |
-| signoff/ | trng.toml (cells, benches, faults), the locked trng.limits.toml (an exact copy), trng_trim.toml (the drawn trim alone), pending |
+| runs/ | the design review's recorded runs (`make runs`: legs, trip_mid, margin, delay, codestep, codestep_core, residual at WIN = 0 and 5, saff_offset, energy), their decks and outputs; codestep_core.sp is written by codestep_core.py; crossings.toml and crossings/ (`make crossings`) |
+| signoff/ | trng.toml (cells, benches, faults), the locked trng.limits.toml (an exact copy), trng_latch.toml, trng_trim.toml and trng_delay.toml (each drawn cell alone), pending |
 | tests/ | unit tests of the measurement code; cases/ (inputs written here); faults/ (planted bugs) |
-| doc/ | datasheet, the design review table, the trim's layout picture |
+| doc/ | datasheet, the design review table, the drawn cells' layout pictures |
 | notes/failures.md | each design failure, its cause and fix |
 
 ## Ports and polarities that differ from the plan

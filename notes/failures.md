@@ -236,3 +236,33 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
   cascode XNC sets the current at ff_hot, and the release skew between the two cells is larger
   than the latch's own offset (doc/design_review.rst, F-1 to F-7).
 - Fix: none in the tree; the findings stand for the DAC's next version.
+
+## Drawn trim in the core: power and charge sharing
+- Failure: with the drawn trim's extracted netlist in the core, the power bench gave 7.80 uW at
+  tt (4.79 uW on the schematic) and the reach toward A rose to 118 mV, and the largest fine step
+  to 0.203 mV.
+- Cause: the drawing spreads each bit's units along long wires, so the switched nodes (ZDA/ZDB,
+  XUA/XUB, GA/GB, EVB and the bit nodes) carry ~100 fF of wiring; they are charged and reset
+  every cycle, and an enabled bit's node takes charge from A or B at release.
+- Fix: not yet; the drawn trim stays out of the macro's rows until its switched nodes are short
+  and the core's energy is down.
+
+## Noise bench on the drawn latch
+- Failure: the metastable op found a resolved state (A and B 1.62 V apart at ss_cold), so .noise
+  ran off the decision point; the figure, 0.707 mV, still passed the 0.7 mV row.
+- Cause: the op relied on exact symmetry, which a drawn latch does not have.
+- Fix: a .nodeset at 0.4 VDD on both nodes; the split is then under 1 uV (0.80 mV at ss_cold).
+
+## Untrimmable die at ss_cold
+- Failure: one of 20 mismatch samples at ss_cold trips 106 mV off mid code, beyond the 31.4 mV
+  reach; the spread is 25.7 mV sigma there against 8.1 mV at tt.
+- Cause (likely, not proven): the two starved delay cells' mismatch; B's release time spreads
+  0.60 ns sigma at ss_cold against 0.11 ns at tt. The skew between A and B was not measured.
+- Fix: not yet.
+
+## WIN = 5 residual runs past their limit
+- Failure: the WIN = 5 residual deck (search of 773 cycles at a 100 ps step limit) did not end
+  within 60 minutes at tt or ss_cold, so signoff stopped it and the WIN = 0 against WIN = 5 run
+  had no result.
+- Fix: its limit in runs/review.toml is 150 minutes, and the five ss_cold samples run side by
+  side.
