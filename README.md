@@ -52,12 +52,13 @@ under `runs/`. Noise figures are estimates (.noise and kT/C).
 | function, every corner: 256 bits | >= 0.90 | 0.9991 | 0.9995 | 0.9997 | CI | met |
 
 The fine delay cell's own figures (`benches/delay.sp` and `runs/codestep.sp`, review runs under
-`runs/`): the release delay at F = 64 is 1.19 ns at tt, 3.70 ns at
-ss_cold and 0.53 ns at ff_hot; every step is positive (3.7 to 5.2 ps at tt, 14.4 to 17.2 ps at
-ss_cold, 1.1 to 2.1 ps at ff_hot); static current 88 / 43 / 147 nA and 29 / 18 / 45 fJ a cycle
-per cell. In the code-step run the first release after a change differs from the fourth by up to
-112 ps at tt, 1.36 ns at ss_cold and 76 ps at ff_hot (several fine steps), which is why the
-one-vote search misses row 1.
+`runs/`, schematic without in-cell wire estimates): the release delay at F = 64 is 1.02 ns at
+tt, 3.18 ns at ss_cold and 0.45 ns at ff_hot; every step is positive (3.2 to 4.5 ps at tt, 12.3
+to 14.7 ps at ss_cold, 0.90 to 1.77 ps at ff_hot); static current 88 / 43 / 147 nA and 27 / 16 /
+43 fJ a cycle per cell. In the code-step run the first release after a change differs from the
+fourth by up to 96 ps at tt, 1.17 ns at ss_cold and 65 ps at ff_hot (several fine steps), which
+is why the one-vote search misses row 1. The whole-core form of that run did not end within its
+90-minute limit at any corner (`runs/codestep_core.*.txt`).
 
 
 ## Drawn cells
@@ -224,4 +225,6 @@ the accuracy the trips need), so the targets are not met yet.
 
 A later clean-clone run, of commit 5de5355 (a varactor fine cell since taken out, and the drawn
 cells' own configurations), took 2964 s and 193 CPU-minutes with other simulations running at
-low priority beside it; its spec group took 2338 s, the fault 605 s, macro_tt 2002 s.
+low priority beside it; its spec group took 2338 s, the fault 605 s, macro_tt 2002 s. The
+landing run of commit 19816e6 (the diode-leg cell back, the drawn cells' own configurations
+added) took 4815 s.

@@ -266,3 +266,6 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
   had no result.
 - Fix: its limit in runs/review.toml is 150 minutes, and the five ss_cold samples run side by
   side.
+- The whole-core code-step deck (151.5 us at a 100 ps step limit) did not end within its 90
+  minutes at any corner either; its limit is now 300 minutes, and splitting it into one run a
+  segment would let the segments run side by side.
