@@ -24,27 +24,9 @@ set x_vss 56.1
 
 # Helpers
 
-# round to the 5 nm grid
-proc grid {x} { return [format %.3f [expr {round($x * 200.0) / 200.0}]] }
-
-# paint one rectangle
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-# paint a vertical wire
-proc vwire {layer x y1 y2 {width 0.23}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-# paint a horizontal wire
-proc hwire {layer y x1 x2 {width 0.23}} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
+source [file join $scriptdir paint.tcl]
+set wire_vertical 0.23
+set wire_horizontal 0.23
 
 # drop a via1 with its metal1 and metal2 pads
 proc via1 {x y} {
@@ -58,16 +40,6 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
     rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-}
-
-# draw a tap strip with its metal1 rail
-proc tap {kind y x1 x2} {
-    if {$kind eq "p"} {set diff psd; set cont psc} else {set diff nsd; set cont nsc}
-    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-    rect $cont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    rect m1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
 }
 
 # draw a substrate tap with a via1 on it
@@ -408,17 +380,7 @@ foreach port {IN OUT F0 F1 F2 F3 F4 F5 F6 VDD VSS} {
 }
 
 # Check and write
-select top cell
-drc check
-drc catchup
-set errors [drc listall why]
-set count 0
-foreach {why boxes} $errors {
-    incr count [llength $boxes]
-    puts "  drc: [llength $boxes] x $why"
-    foreach b [lrange $boxes 0 30] {puts "    at [lmap v $b {format %.3f [expr {$v * 0.005}]}]"}
-}
-puts "trng_delay: magic drc errors: $count"
+drc_report trng_delay
 select top cell
 lassign [box values] x0 y0 x1 y1
 puts [format "trng_delay: size %.2f x %.2f um" [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]

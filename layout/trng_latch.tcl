@@ -7,12 +7,9 @@ file mkdir $out
 puts "trng_latch: drawing devices"
 
 # Helpers
-
-# paint one rectangle
-proc rect {layer x0 y0 x1 y1} {
-    box values [magic::u2i $x0] [magic::u2i $y0] [magic::u2i $x1] [magic::u2i $y1]
-    paint $layer
-}
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
+set wire_vertical 0.17
+set wire_horizontal 0.26
 
 # drop a via1, metal1 enclosure stretched vertically (v) or horizontally (h)
 proc via1 {x y {dir v}} {
@@ -20,28 +17,6 @@ proc via1 {x y {dir v}} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
-# run a vertical wire of given width
-proc vwire {layer x y0 y1 {width 0.17}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
-}
-
-# run a horizontal wire of given width
-proc hwire {layer y x0 x1 {width 0.26}} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
-}
-
-# draw a tap strip with its metal1 rail
-proc tap {kind y x0 x1} {
-    if {$kind eq "p"} {set diff psd; set cont psc} else {set diff nsd; set cont nsc}
-    rect $diff $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
-    rect $cont [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
-    rect locali [expr {$x0 + 0.04}] [expr {$y - 0.085}] [expr {$x1 - 0.04}] [expr {$y + 0.085}]
-    rect mcon [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
-    rect metal1 $x0 [expr {$y - 0.24}] $x1 [expr {$y + 0.24}]
 }
 
 # label a port on metal in the top cell
@@ -294,17 +269,7 @@ pin VDD 10 metal1 $x_left [expr {$y_vddt - 0.24}] 1.0 [expr {$y_vddt + 0.24}] po
 pin VSS 11 metal1 $x_left [expr {$y_vss - 0.24}] 1.0 [expr {$y_vss + 0.24}] ground
 
 # Check and write
-select top cell
-drc check
-drc catchup
-set errors [drc listall why]
-set count 0
-foreach {why boxes} $errors {
-    incr count [llength $boxes]
-    puts "  drc: [llength $boxes] x $why"
-    foreach b $boxes {puts "    at [lmap v $b {magic::i2u $v}]"}
-}
-puts "trng_latch: magic drc errors: $count"
+drc_report trng_latch
 select top cell
 lassign [box values] x0 y0 x1 y1
 puts [format "trng_latch: size %.2f x %.2f um" [expr {[magic::i2u $x1] - [magic::i2u $x0]}] [expr {[magic::i2u $y1] - [magic::i2u $y0]}]]

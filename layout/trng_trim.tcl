@@ -14,14 +14,8 @@ set scriptdir [file dirname [file normalize [info script]]]
 set gdsfile [file join [file dirname $scriptdir] build layout trng_trim.gds]
 file mkdir [file dirname $gdsfile]
 
-# round to the 5 nm grid
-proc grid {x} { return [format %.3f [expr {round($x * 200.0) / 200.0}]] }
-
-# paint one rectangle in um
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
+# paint helpers
+source [file join $scriptdir paint.tcl]
 
 # draw unit devices
 # Each kind is one cell drawn by the kit's generator, guard ring off (taps are drawn apart).
