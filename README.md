@@ -61,6 +61,23 @@ is why the one-vote search misses row 1. The whole-core form of that run did not
 90-minute limit at any corner (`runs/codestep_core.*.txt`).
 
 
+## WIN = 0 against WIN = 5
+
+Row 1 is judged noise-free at WIN = 0 (one vote a step). The same search at WIN = 5 (runs/,
+schematic, noise-free) shows how much of row 1's miss is the fine code not being in force in
+the cycle after a step:
+
+| case | code at WIN = 0 | code at WIN = 5 | residual at WIN = 0 | residual at WIN = 5 |
+|---|---|---|---|---|
+| tt, nominal devices | 2112 | 2112 | 0.62 mV | 0.07 mV |
+| ss_cold sample 1 | 1984 | 1857 | 5.15 mV | 0.35 mV |
+| ss_cold sample 2 | 3072 | 2895 | 2.60 mV | 0.23 mV |
+| ss_cold sample 3 | 2400 | 2243 | 7.11 mV | 0.55 mV |
+| ss_cold sample 4 | 2880 | 2758 | 4.99 mV | 0.12 mV |
+| ss_cold sample 5 | 2560 | 2252 | 2.66 mV | 1.40 mV |
+
+The residual with injected noise at each window is the model's figure, which is not built yet.
+
 ## Drawn cells
 
 Each cell is drawn by one Magic script in `layout/` and checked alone by `signoff run` of its
