@@ -168,8 +168,9 @@ is a schematic simulation.
      - serious
      - Row 1 stays noise-free; WIN = 0 against WIN = 5 on ss_cold samples; the model reports
        the fraction beyond 0.3 mV.
-     - a recorded run and the model
-     - pending
+     - ``runs/residual.*.txt`` and ``runs/residual_win5.*.txt``; the model
+     - run: same code at tt, a different code on all five ss_cold samples (residual 2.6 to
+       7.1 mV at WIN = 0, 0.12 to 1.40 mV at WIN = 5); the model is pending
    * - DR-24
      - CI's budget must hold on two cores.
      - serious
