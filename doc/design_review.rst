@@ -365,3 +365,12 @@ is a schematic simulation.
      - Planted layout fault in ``signoff/trng_latch.toml``.
      - fault ``latch_gates_swapped``, caught by LVS
      - caught
+   * - L-8
+     - With the drawn latch's extracted netlist in every bench (CI of cf1440f), the search at
+       ff_hot ended at c = 15, F = 127, the end of the fine range, and its bits were nearly
+       constant (entropy 0.139); tt and ss_cold ended mid-range (F = 103 and 62).
+     - serious
+     - Not found yet: the latch's memory term and its A-B coupling (1.89 fF) are the first
+       suspects; the resolve bench prints the memory.
+     - ``macro`` at ff_hot with the drawn latch
+     - open; the drawn latch stays out of the macro's rows

@@ -6,9 +6,8 @@ own bias is removed by a two-stage trim, coarse switched pull-up and pull-down l
 and a fine current-starved delay in one side's precharge release, found by an on-chip
 successive-approximation search at every power-up; there is no post-processing. Supply 1.62 to
 1.98 V, 0 to 85 C. The three core cells (trng_latch, trng_trim, trng_delay) are drawn and pass
-DRC and LVS in their own configurations. The macro's rows run the drawn latch's extracted
-netlist and the other cells' schematics: the drawn trim and delay cells are not in them yet (see
-Drawn cells). It calibrates itself and makes bits at every corner, and the state of every row
+DRC and LVS in their own configurations. The macro's rows still run the cells' schematics with
+estimated wire loads: the drawn cells are not in them yet (see Drawn cells). It calibrates itself and makes bits at every corner, and the state of every row
 is in the table below.
 
 ```
@@ -86,7 +85,7 @@ the extracted netlist). The figures below are from those runs and from `signoff 
 
 | cell | size | wiring on its main nodes (extracted) | own row, extracted against schematic | in the macro's rows |
 |---|---|---|---|---|
-| trng_latch | 252 um2 | A 4.31 fF, B 3.93 fF, A to B 1.89 fF | 5 mV start resolved in 3.68 ns at tt, 7.24 ns at ss_cold (2.46 and 4.70 ns) | yes |
+| trng_latch | 252 um2 | A 4.31 fF, B 3.93 fF, A to B 1.89 fF | 5 mV start resolved in 3.68 ns at tt, 7.24 ns at ss_cold (2.46 and 4.70 ns) | no |
 | trng_trim | 69.7 x 29.9 um | A 10.14 fF, B 10.23 fF (symmetric track table) | bit 3 against bit 0: 7.98 at tt (7.87 ss_cold, 7.99 ff_hot) | no |
 | trng_delay | 56.0 x 27.6 um | OUT 1.04 fF, M 0.75 fF, VN 127 fF | one unit step at F = 64: 4.05 ps at tt (4.11 ps) | no |
 
@@ -94,10 +93,13 @@ The latch pairs are drawn common-centroid (ABBA) with dummies, the trim's legs a
 cell's code fingers as repeated unit devices. A planted layout fault (a cross-coupling gate
 column tied to the wrong node) is caught by LVS in `signoff/trng_latch.toml`.
 
-With the drawn latch in the macro, `signoff sim` of single benches at tt (not CI) gave: power
-4.93 uW (4.79 on the schematic), reach 35.6 / 41.9 mV, largest fine step 0.179 mV, smallest
-0.102 mV, decision noise 0.91 mV at tt and 0.80 mV at ss_cold. The resolve bench at ss_cold
-still stops at a clock edge (pending).
+With the drawn latch's extracted netlist in the macro, `signoff sim` of single benches at tt gave
+power 4.93 uW (4.79 on the schematic), reach 35.6 / 41.9 mV, largest fine step 0.179 mV,
+smallest 0.102 mV, and decision noise 0.91 mV at tt and 0.80 mV at ss_cold. In a clean-clone CI
+run of commit cf1440f, which had it in every bench, the search at ff_hot ended at c = 15, F =
+127 (the end of the fine range), and the 256 bits that followed held 5 ones (entropy 0.139). The
+ss_cold residual reached 9.18 mV, and resolve at ss_cold gave no figure. The latch was taken back
+out of the macro's rows until that is understood.
 
 The drawn trim is not in the macro's rows because its switched nodes carry about 100 fF of
 wiring in all (its bit and cut-off nodes 12 to 19 fF each). With an earlier drawing of it in the

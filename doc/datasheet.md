@@ -4,9 +4,8 @@ A hard-macro true random bit source for a passive UHF RFID tag in SKY130, 1.8 V 
 precharged cross-coupled latch makes one raw bit per cycle of a 10 MHz bench clock. Its bias is
 removed by a two-stage trim of the latch itself (coarse switched legs, fine current-starved
 release delay) found by an on-chip successive-approximation search at every power-up; there is
-no post-processing. Supply 1.62 to 1.98 V, 0 to 85 C. The latch, trim and delay cells are drawn;
-the macro's figures use the drawn latch's extracted netlist and the other cells' schematics, as
-the README's tables say. Every figure below names its run; the table of rows is in the README.
+no post-processing. Supply 1.62 to 1.98 V, 0 to 85 C. The latch, trim and delay cells are drawn,
+but the macro's figures still come from the cells' schematics with estimated wire loads. Every figure below names its run; the table of rows is in the README.
 
 ## Pins
 

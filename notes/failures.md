@@ -269,3 +269,10 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
 - The whole-core code-step deck (151.5 us at a 100 ps step limit) did not end within its 90
   minutes at any corner either; its limit is now 300 minutes, and splitting it into one run a
   segment would let the segments run side by side.
+
+## Drawn latch in the macro
+- Failure: with the drawn latch's extracted netlist in every bench, CI's ff_hot search ended at
+  c = 15, F = 127, the end of the fine range, and the 256 bits held 5 ones (entropy 0.139); the
+  ss_cold residual reached 9.18 mV. Single benches at tt had passed (power 4.93 uW, trim rows).
+- Cause: not found yet.
+- Fix: the latch is back on its schematic in the macro's rows; its own configuration stays.
