@@ -246,4 +246,7 @@ A later clean-clone run, of commit 5de5355 (a varactor fine cell since taken out
 cells' own configurations), took 2964 s and 193 CPU-minutes with other simulations running at
 low priority beside it; its spec group took 2338 s, the fault 605 s, macro_tt 2002 s. The
 landing run of commit 19816e6 (the diode-leg cell back, the drawn cells' own configurations
-added) took 4815 s.
+added) took 4815 s. A clean-clone run of commit cf1440f (the drawn latch's extracted netlist in
+every bench, the three drawn cells' own configurations) took 2549 s and 169 CPU-minutes with
+nothing else running: its spec group 2052 s, the planted trim fault 463 s. It failed the
+function row at ff_hot (Drawn cells).
