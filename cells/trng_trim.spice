@@ -17,7 +17,7 @@ XNBD NBT NBT VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 as=0.522 ad=0.522 ps
 XNBC VSS NBT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * side A pull-down group
-* A -> EVAL switch -> cut-off (gate B) -> bit enable -> source fingers (NBT, L = 1) -> VSS.
+* A -> EVAL switch -> cut-off (gate B) -> bit enable -> source units (NBT, L = 1) -> VSS.
 * The EVAL switch faces the node (minimum, its only pull-down junction). While EVAL is low YDA and
 * ZDA are reset to VSS, so no trace of the last bit is kept. Once B has fallen GB holds ZDA, and a
 * disabled bit's drain is held at VSS by its own switch, so no node is left on a source's channel.
@@ -36,10 +36,10 @@ XHDA0 ZDA0 DNA0_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 a
 XHDA1 ZDA1 DNA1_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XHDA2 ZDA2 DNA2_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XHDA3 ZDA3 DNA3_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XDA0 ZDA0 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XDA1 ZDA1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=1 nf=2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XDA2 ZDA2 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=1 nf=4 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XDA3 ZDA3 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=3.36 L=1 nf=8 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+XDA0 ZDA0 NBT VSS trng_trim_down1
+XDA1 ZDA1 NBT VSS trng_trim_down2
+XDA2 ZDA2 NBT VSS trng_trim_down4
+XDA3 ZDA3 NBT VSS trng_trim_down8
 
 * side B pull-down group
 XEDB B EVAL YDB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -55,13 +55,13 @@ XHDB0 ZDB0 DNB0_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 a
 XHDB1 ZDB1 DNB1_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XHDB2 ZDB2 DNB2_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XHDB3 ZDB3 DNB3_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XDB0 ZDB0 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XDB1 ZDB1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=1 nf=2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XDB2 ZDB2 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=1 nf=4 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XDB3 ZDB3 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=3.36 L=1 nf=8 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+XDB0 ZDB0 NBT VSS trng_trim_down1
+XDB1 ZDB1 NBT VSS trng_trim_down2
+XDB2 ZDB2 NBT VSS trng_trim_down4
+XDB3 ZDB3 NBT VSS trng_trim_down8
 
 * side A pull-up group
-* VDD -> enable switch -> source fingers (gate VBP) -> XUA -> cut-off (gate GA = NOT A) -> A. The
+* VDD -> enable switch -> source unit (gate VBP) -> XUA -> cut-off (gate GA = NOT A) -> A. The
 * cut-off conducts from release and opens when A falls, so a winning node at VDD and a fallen node
 * both stop the leg. Once A has fallen HA ties XUA to VDD, where the sources carry no current.
 * The enable switch stays in series: switching the sources' gates between VBP and VDD kicked VBP by
@@ -72,14 +72,10 @@ XIAP GA A VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218
 XHAI GA HA VDD VSS trng_trim_inv
 XCUA A GA XUA VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XHUA XUA HA VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSA0 NUA0 UPA0_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XUA0 XUA VBP NUA0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSA1 NUA1 UPA1_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XUA1 XUA VBP NUA1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XSA2 NUA2 UPA2_N VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=4 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XUA2 XUA VBP NUA2 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=4 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XSA3 NUA3 UPA3_N VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=8 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
-XUA3 XUA VBP NUA3 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=8 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+XUA0 XUA VBP NUA0 UPA0_N VDD trng_trim_up1
+XUA1 XUA VBP NUA1 UPA1_N VDD trng_trim_up2
+XUA2 XUA VBP NUA2 UPA2_N VDD trng_trim_up4
+XUA3 XUA VBP NUA3 UPA3_N VDD trng_trim_up8
 
 * side B pull-up group
 XIBN GB B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -87,14 +83,10 @@ XIBP GB B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218
 XHBI GB HB VDD VSS trng_trim_inv
 XCUB B GB XUB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XHUB XUB HB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSB0 NUB0 UPB0_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XUB0 XUB VBP NUB0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSB1 NUB1 UPB1_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XUB1 XUB VBP NUB1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XSB2 NUB2 UPB2_N VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=4 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XUB2 XUB VBP NUB2 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=4 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XSB3 NUB3 UPB3_N VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=8 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
-XUB3 XUB VBP NUB3 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=8 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+XUB0 XUB VBP NUB0 UPB0_N VDD trng_trim_up1
+XUB1 XUB VBP NUB1 UPB1_N VDD trng_trim_up2
+XUB2 XUB VBP NUB2 UPB2_N VDD trng_trim_up4
+XUB3 XUB VBP NUB3 UPB3_N VDD trng_trim_up8
 
 * enable inverters, static
 XEA0 UPA0 UPA0_N VDD VSS trng_trim_inv
@@ -115,17 +107,55 @@ XFB2 DNB2 DNB2_N VDD VSS trng_trim_inv
 XFB3 DNB3 DNB3_N VDD VSS trng_trim_inv
 .ends trng_trim
 
-* Weights: bit k is one device of 2^k fingers of the unit (W = 0.42 um a finger), so the ratio of
-* the bits is the finger count.
-* pull-down unit finger: NMOS current source 0.42/1 at NBT, ~5 nA; a pull-down acts from release
+* Weights: bit k is 2^k repeated unit instances, as the cell is drawn, so the ratio of the bits is
+* the instance count at every corner. One device of 2^k fingers is not used because the kit scales
+* its corner threshold shift with an instance's total width: an 8-finger source weighed 5.1 units
+* at sf and 12.1 at fs in the pull-down, and 22 and 2.8 in the pull-up.
+* pull-down unit: NMOS current source 0.42/1 at NBT, ~5 nA; a pull-down acts from release
 * (a pull-up only once its node has fallen), so it needs less current for the same weight.
-* pull-up unit finger: a minimum PMOS (0.42/0.15) mirrored from the latch's VBP diode (W/L
+* pull-up unit: a minimum PMOS (0.42/0.15) mirrored from the latch's VBP diode (W/L
 * 2.52/0.15 at ~0.13 uA), ~20 nA, in weak inversion (~40 nA made the coarse LSB ~5 mV). A pull-up
 * from VDD to a node that starts at VDD is in triode at release, so its whole channel hangs on the
 * node: with 0.42/2 sources the node measured 85 fF in the precharge state (kT/C 0.31 mV). A
 * minimum channel in weak inversion gives the conductance the trim needs (~I/(2 Ut) once the node
 * has fallen) with ~0.3 fF a finger. No enable switch is placed on the node side: there an enabled
 * switch's channel charge was a capacitive trim of its own (~4 mV).
+
+* pull-down unit and its binary tree
+.subckt trng_trim_down1 Z NBT VSS
+XS Z NBT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+.ends trng_trim_down1
+.subckt trng_trim_down2 Z NBT VSS
+XA Z NBT VSS trng_trim_down1
+XB Z NBT VSS trng_trim_down1
+.ends trng_trim_down2
+.subckt trng_trim_down4 Z NBT VSS
+XA Z NBT VSS trng_trim_down2
+XB Z NBT VSS trng_trim_down2
+.ends trng_trim_down4
+.subckt trng_trim_down8 Z NBT VSS
+XA Z NBT VSS trng_trim_down4
+XB Z NBT VSS trng_trim_down4
+.ends trng_trim_down8
+
+* pull-up unit and its binary tree
+* Each unit brings its own enable switch, so the switches' drop scales with the bit as well.
+.subckt trng_trim_up1 X VBP N EN_N VDD
+XS N EN_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XU X VBP N VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+.ends trng_trim_up1
+.subckt trng_trim_up2 X VBP N EN_N VDD
+XA X VBP N EN_N VDD trng_trim_up1
+XB X VBP N EN_N VDD trng_trim_up1
+.ends trng_trim_up2
+.subckt trng_trim_up4 X VBP N EN_N VDD
+XA X VBP N EN_N VDD trng_trim_up2
+XB X VBP N EN_N VDD trng_trim_up2
+.ends trng_trim_up4
+.subckt trng_trim_up8 X VBP N EN_N VDD
+XA X VBP N EN_N VDD trng_trim_up4
+XB X VBP N EN_N VDD trng_trim_up4
+.ends trng_trim_up8
 
 * minimum inverter
 .subckt trng_trim_inv I ZN VDD VSS
