@@ -1,8 +1,9 @@
 * residual deck body, shared by the WIN = 0 and WIN = 5 decks
 * The core on transistors and trng_search in d_cosim power up
 * together at the deck's WIN (row 1: WIN = 0, one vote a step, two cycles a step) with no noise,
-* so every trial decision is the latch's own. WIN = 0 relies on a new code being in force in the
-* cycle after it is set. The searched code is then held by the logic (DONE high, its clock gated); two cycles
+* so every trial decision is the latch's own. At WIN = 0 each decision is one vote taken after the
+* logic's discards, so it relies on those discards covering the fine bias's settling. The searched
+* code is then held by the logic (DONE high, its clock gated); two cycles
 * later, four cycles measure the trip point at that code: the start difference
 * dV = V(VPA) - V(VPB) is stepped mid-precharge to -d, +d, +d, -d (d = 0.5 mV), V(A) - V(B) is
 * read 1.2 ns after each release (the latch still linear), and the zero of each pair is
@@ -16,20 +17,9 @@
 
 .param tper = 100n
 .param trst = 250n
-* DONE rises on edge m_done = 5 + 12 (W + 1), W + 1 = 2^(WIN+1); measuring cycles m_done + 2 .. + 5
-.param m_done = {5 + 12*pow(2, win + 1)}
-.param m_meas = {m_done + 2}
 .param dmeas = 0.5m
-.param t31 = {m_meas*tper + 26n}
-.csparam tper_c = {tper}
-.csparam m_meas_c = {m_meas}
 
 Vdd vdd 0 {vdd}
-* start difference, stepped 25 ns after each measuring cycle's edge
-Vdm n 0 PWL(0 0 {t31} 0 {t31 + 1n} {-dmeas} {t31 + tper} {-dmeas} {t31 + tper + 1n} {dmeas}
-+ {t31 + 2*tper} {dmeas} {t31 + 2*tper + 1n} {dmeas} {t31 + 3*tper} {dmeas} {t31 + 3*tper + 1n} {-dmeas})
-Epa vpa vdd n 0 0.5
-Epb vpb vdd n 0 -0.5
 
 Vclk clk_s 0 PULSE(0 {vdd} 1n 200p 200p 49.8n {tper})
 Rclk clk_s clk 1k
@@ -49,6 +39,20 @@ Voc0 ovr_c0 0 0
 * ---------------------------------------------------------------- search logic in d_cosim
 .model search d_cosim (simulation = "$ROOT/build/cosim/trng_search_cosim.so" delay = 100p)
 .include benches/search_cosim.inc
+
+* edges counted from the first at 1 ns, so RST_N rises between edges 2 and 3
+* DONE rises on edge m_done; measuring cycles m_done + 2 .. + 5
+.param m_done = {2 + search_done_edge}
+.param m_meas = {m_done + 2}
+.param t31 = {m_meas*tper + 26n}
+.csparam tper_c = {tper}
+.csparam m_meas_c = {m_meas}
+
+* start difference, stepped 25 ns after each measuring cycle's edge
+Vdm n 0 PWL(0 0 {t31} 0 {t31 + 1n} {-dmeas} {t31 + tper} {-dmeas} {t31 + tper + 1n} {dmeas}
++ {t31 + 2*tper} {dmeas} {t31 + 2*tper + 1n} {dmeas} {t31 + 3*tper} {dmeas} {t31 + 3*tper + 1n} {-dmeas})
+Epa vpa vdd n 0 0.5
+Epb vpb vdd n 0 -0.5
 
 * ---------------------------------------------------------------- the core on transistors
 Xcore clk vpa vpb upa0 upa1 upa2 upa3 dna0 dna1 dna2 dna3 upb0 upb1 upb2 upb3

@@ -8,7 +8,29 @@
 *                                 signoff, a path from the project root when ngspice runs alone
 * and gets back the readback lines c4 .. c0, ready, done and sf6 .. sf0 (F at the logic's
 * output), unloaded, and the code pins upa0 .. upa3, dna0 .. dna3, upb0 .. upb3, dnb0 .. dnb3,
-* f0 .. f6, each 1 kohm from the logic's output.
+* f0 .. f6, each 1 kohm from the logic's output. It also gets .param search_done_edge, the CLK
+* rising edge after RST_N rises on which a power-up search raises DONE at the deck's WIN, and
+* search_ovr_edge, the one on which READY rises when OVR_EN is high at power-up.
+
+* search waits in cycles
+* The defaults of trng_search's parameters must equal these.
+.param search_pwr_wait = 0
+.param search_s_ovr = 1
+.param search_coarse_discard = 1
+.param search_fine_discard0 = 1
+.param search_fine_discard1 = 1
+.param search_fine_discard2 = 1
+.param search_fine_discard3 = 1
+.param search_fine_discard4 = 1
+.param search_fine_discard5 = 1
+
+* DONE edge of a power-up search, counted from RST_N rising
+* The last term is READY's wait after the final decision.
+.param search_done_edge = {3 + search_pwr_wait + 12*(pow(2, win + 1) - 1) + 6*search_coarse_discard
++ + search_fine_discard0 + search_fine_discard1 + search_fine_discard2 + search_fine_discard3
++ + search_fine_discard4 + search_fine_discard5 + search_fine_discard0}
+* READY edge of an override held at power-up
+.param search_ovr_edge = {3 + search_pwr_wait + search_s_ovr}
 
 * static straps
 .param search_w2 = {floor(win/4)}

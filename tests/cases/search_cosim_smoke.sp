@@ -1,37 +1,42 @@
 trng_search through d_cosim: smoke test of the power-up search (not a sign-off bench)
 
-* What it shows: the Verilator library of trng_search_cosim loads in d_cosim, a power-up search
-* at WIN = 0 (W = 1, two cycles a step) runs against a fake latch, ends with DONE = 1 and holds
-* the code a plain SAR must reach. The fake latch is behavioural: a trim map of the enables and
-* F against a fixed offset, decided in the evaluate phase (CLK low) and sensed just after the
-* next CLK rising edge, so the logic must discard one stale bit per step to reach the code.
+* The Verilator library of trng_search_cosim runs a power-up search at WIN = 0 (one vote a step)
+* against a fake latch and must reach the code a plain SAR reaches. The fake latch decides in the
+* evaluate phase (CLK low) and is sensed just after the next CLK rising edge, so the logic must
+* drop the stale bit of every step.
 *
-* Fake map (architecture, "Trim and search": coarse LSB 3 mV, fine LSB 0.15 mV):
-*   trim = 1.5 mV (UPA + DNB - UPB - DNA) + 0.15 mV (F - 64),  A wins (BIT = 1) when trim > toff.
+* Fake map, with coarse LSB 3 mV and fine LSB 0.15 mV
+*   trim = 1.5 mV (UPA + DNB - UPB - DNA) + 0.15 mV (F - 64), and A wins (BIT = 1) when trim > toff.
 * The SAR keeps a trial bit when A loses, so it ends at the largest code with trim <= toff.
-*   toff = -13.37 mV: coarse k = -5 (-15 mV <= toff < -12 mV), c = 11;
-*   fine -15 + 0.15 (F - 64) <= -13.37 -> F = 74 (-13.50 mV); F = 75 gives -13.35 mV > toff.
-*   CODE = {c, F} = 11 * 128 + 74 = 1482. No code trims exactly to toff (nearest 0.02 mV off).
-* The readout takes c from the logic's CODE[11:7] bits, and the fake map takes the enables, so a
-* wrong enable decode shows as trim_mv other than -13.50 with the right code.
+*   toff = -13.37 mV gives coarse k = -5 (-15 mV <= toff < -12 mV), so c = 11.
+*   Fine -15 + 0.15 (F - 64) <= -13.37 gives F = 74 (-13.50 mV), as F = 75 gives -13.35 mV.
+*   CODE = {c, F} = 11 * 128 + 74 = 1482, and no code trims exactly to toff.
+* The readout takes c from CODE[11:7] and the fake map takes the enables, so a wrong enable
+* decode shows as trim_mv other than -13.50 with the right code.
 *
-* Run from the project root: make -f mk/cosim.mk cosim-smoke (builds the library first), or
-*   ngspice -b tests/cases/search_cosim_smoke.sp   once build/cosim/trng_search_cosim.so exists.
-* Prints done = 1 and code = 1482 when the logic is right. RST_N is held low over the first CLK
-* rising edge: Verilator starts every flop at 0, and a reset level with no falling edge takes
-* effect at the first clock edge.
+* Timing, with the waits of the search_cosim .params at WIN = 0 (W = 1)
+*   cycles_expected = 3 + 64 (power-up wait) + 12 W + 6 x 1 (coarse discards, and fine bit 6)
+*                     + 2 + 2 + 3 + 3 + 4 + 4 (fine bits 0 to 5) + 2 (READY after the last step)
+*                   = 105 CLK rising edges after RST_N rises, so DONE rises at 10.65 us.
+* The deck prints cycles_done, counted from the time DONE rises, next to that figure.
+*
+* Run it from the project root with make -f mk/cosim.mk cosim-smoke, which builds the library
+* first. RST_N is held low over the first CLK rising edge, because Verilator starts every flop
+* at 0 and a reset level with no falling edge takes effect only at a clock edge.
 
 .param vdd = 1.8
 .param toff = -13.37m
+.param tper = 100n
+.param trst = 230n
 .csparam vdd_c = {vdd}
 
 * ---------------------------------------------------------------- bench sources
-* 10 MHz, 50% clock, 150 ps edges, 1 kohm source; first rising edge at 50 ns.
-Vclk  clk_s   0 PULSE(0 {vdd} 50n 150p 150p 49.85n 100n)
+* 10 MHz clock, first rising edge at 50 ns
+Vclk  clk_s   0 PULSE(0 {vdd} 50n 150p 150p {0.5*tper - 150p} {tper})
 Rclk  clk_s   clk 1k
 Cclk  clk     0 5f        ; estimate: logic input and wire
-* RST_N rises at 230 ns, between two rising edges.
-Vrst  rst_s   0 PWL(0 0 230n 0 230.15n {vdd})
+* RST_N rises at 230 ns, between two rising edges
+Vrst  rst_s   0 PWL(0 0 {trst} 0 {trst + 150p} {vdd})
 Rrst  rst_s   rst_n 1k
 Crst  rst_n   0 5f        ; estimate
 * WIN = 0, OVR_EN = 0, OVR_C = OVR_F = 0.
@@ -72,12 +77,22 @@ Abr_bit [sensed] [bit_s] dacv
 Rbit  bit_s   bit 1k
 Cbit  bit     0 5f        ; estimate
 
-* Search ends on CLK rising edge 3 + 12 (W + 1) = 27 after RST_N rises: 2.85 us.
+* DONE edge and run length from the search's .params
+.param t_edge1 = {50n + 2*tper}
+.param t_done_expected = {t_edge1 + (search_done_edge - 1)*tper}
+.csparam tper_c = {tper}
+.csparam trst_c = {trst}
+.csparam cycles_expected_c = {search_done_edge}
+.csparam tstop_c = {t_done_expected + 10*tper}
+
 .control
 set num_threads = 1
-tran 0.2n 4u
-meas tran done_v  find v(done)  at = 3.9u
-meas tran ready_v find v(ready) at = 3.9u
+tran 0.2n $&tstop_c
+
+* readback at the end
+let t_read = tstop_c - 0.1u
+meas tran done_v  find v(done)  at = $&t_read
+meas tran ready_v find v(ready) at = $&t_read
 let vh = 0.5*vdd_c
 set hv = "$&vh"
 meas tran t_done  when v(done) = $hv rise = 1
@@ -91,9 +106,16 @@ let done_int = done_v gt vh
 let ready_int = ready_v gt vh
 let t_done_us = t_done * 1e6
 let trim_mv = trim[last] * 1000
+
+* count CLK rising edges from RST_N to DONE
+let cycles_done = floor((t_done - trst_c)/tper_c) + 1
+let cycles_expected = cycles_expected_c
+
 echo "done = $&done_int"
 echo "ready = $&ready_int"
 echo "t_done_us = $&t_done_us"
+echo "cycles_done = $&cycles_done"
+echo "cycles_expected = $&cycles_expected"
 echo "code = $&code_n"
 echo "code_c = $&c_coarse"
 echo "code_f = $&f_fine"
