@@ -1,7 +1,6 @@
-macro: whole macro, power-up search at WIN = 5 in d_cosim, then 256 bits (function, every corner)
-* Plan: "One cycle", "Trim and search", "Benches and rows" row "function, every corner"; design
-* review DR-8, DR-10: the window stays at the default WIN = 5. The deck's body is in
-* benches/macro_body.inc, shared with benches/macro_tt.sp.
+macro: function at every corner, 256 bits
+* A starts 12 mV below B, the opposite sign to macro_tt.
 .param nbits = 256
+.param start_offset = -12m
 Vdd vdd 0 {vdd}
 .include benches/macro_body.inc
