@@ -88,7 +88,12 @@ runs: tools
 	run codestep_core.ff_hot codestep_core ff_hot; \
 	run residual.tt residual tt; run residual.ss_cold.mismatch residual ss_cold "--samples 5 -j 1"; \
 	run residual_win5.tt residual_win5 tt; \
-	run residual_win5.ss_cold.mismatch residual_win5 ss_cold "--samples 5 -j 5"
+	run residual_win5.ss_cold.mismatch residual_win5 ss_cold "--samples 5 -j 5"; \
+	run skew.tt.mismatch skew tt "--samples 20 -j 2"; run skew.ss_cold.mismatch skew ss_cold "--samples 20 -j 2"; \
+	run skew.ff_hot.mismatch skew ff_hot "--samples 20 -j 2"; \
+	run ramp.ss_cold ramp ss_cold; \
+	run staircase.tt staircase tt "--at tol_case=0,1,2,3 -j 2"; \
+	run staircase.ss_cold staircase ss_cold "--at tol_case=1,2,0 --at span=0.4m -j 1"
 
 # Crossing corners (outside CI), each written to runs/crossings/<bench>.<corner>.txt with the
 # command that made it on its first line.
@@ -100,4 +105,4 @@ crossings: tools
 	@run() { f=runs/crossings/$$1.$$2.txt; echo "# $(SIGNOFF) sim $(CROSS) $$1 --corner $$2" > $$f; \
 	  $(SIGNOFF) sim $(CROSS) $$1 --corner $$2 --out build/signoff/crossings.$$1.$$2 >> $$f 2>&1; tail -n 2 $$f; }; \
 	for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do run $$b $$c; done; done; \
-	run trim ff_hot_rc_high; run trim ss_cold_rc_low
+	run trim ff_hot_rc_high; run trim ss_cold_rc_low; run trim sf; run trim fs

@@ -15,14 +15,13 @@ XL PRA_N PRB_N EVAL VPA VPB A B T VBP VDD VSS trng_latch
 XT A B EVAL VBP UPA0 UPA1 UPA2 UPA3 DNA0 DNA1 DNA2 DNA3 UPB0 UPB1 UPB2 UPB3 DNB0 DNB1 DNB2 DNB3
 + VDD VSS trng_trim
 XS CKS A B BIT BITN VDD VSS trng_saff
-* estimated wire loads, inside the cells and between them (schematic cells)
+* estimated wire loads between the cells (the drawn latch holds its own)
 CWPRD PRD VSS 2f $ estimate: clock generator to both delay cells
 CWPA PRA_N VSS 1.5f $ estimate: delay A's output to precharge switch A
 CWPB PRB_N VSS 1.5f $ estimate: delay B's output to precharge switch B
 CWEV EVAL VSS 2f $ estimate: clock generator to tail switch and trim EVAL switches
 CWCK CKS VSS 1f $ estimate: clock generator to sense amplifier
 CWBIT BIT VSS 1f $ estimate: sense amplifier to the logic's input
-CWA A VSS 1.5f $ estimate: node A in the latch and on to the trim and the sense amplifier
-CWB B VSS 1.5f $ estimate: node B in the latch and on to the trim and the sense amplifier
-CWT T VSS 1f $ estimate: tail wiring in the latch
+CWA A VSS 1.5f $ estimate: node A from the latch to the trim and the sense amplifier
+CWB B VSS 1.5f $ estimate: node B from the latch to the trim and the sense amplifier
 .ends trng_core

@@ -19,6 +19,13 @@ proc via1 {x y {dir v}} {
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
+# drop a via2 with its metal2 enclosure stretched along a horizontal track
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
 # label a port on metal in the top cell
 proc pin {name index layer x0 y0 x1 y1 {use signal}} {
     rect $layer $x0 $y0 $x1 $y1
@@ -102,6 +109,8 @@ foreach {name k} {t0 -1.875 g1 -1.48 t1 -1.085 g2 -0.69 t2 -0.295 t3 0.295 g3 0.
 }
 set x_pa [expr {$p - 4.065}]
 set x_pb [expr {$p + 4.065}]
+set x_da [expr {$x_pa - 0.22}]
+set x_db [expr {$x_pb + 0.22}]
 
 # Placement
 puts "trng_latch: placing"
@@ -158,12 +167,39 @@ foreach t [list $t0 $t2 $t3 $t5] {
 }
 
 # tie A: outer drains and inner gates
-hwire metal2 $y_a $t0 $t5
-foreach x [list $t0 $g2 $g3 $t5] {via1 $x $y_a}
+# A and B swap tracks at the centre, so each node has the lower track on one side and the upper
+# track on the other. On fixed tracks A had 0.15 fF more to T than B.
+set x_cl [expr {$p - 0.49}]
+set x_cr [expr {$p + 0.49}]
+hwire metal2 $y_a $x_da $x_cl
+foreach x [list $t0 $g2] {via1 $x $y_a}
+hwire metal2 $y_b $x_cr $t5
+foreach x [list $g3 $t5] {via1 $x $y_b}
 
 # tie B: inner drains and outer gates
-hwire metal2 $y_b $g1 $g4
-foreach x [list $g1 $t2 $t3 $g4] {via1 $x $y_b}
+hwire metal2 $y_b $g1 $p
+foreach x [list $g1 $t2] {via1 $x $y_b}
+vwire metal2 $p $y_a $y_b 0.33
+hwire metal2 $y_a $p $x_db
+foreach x [list $t3 $g4] {via1 $x $y_a}
+
+# cross A over B in metal3
+set h 0.165
+via2 $x_cl $y_a
+via2 $x_cr $y_b
+hwire metal3 $y_a [expr {$x_cl - $h}] [expr {$p + $h}] 0.33
+vwire metal3 $p [expr {$y_a - $h}] [expr {$y_b + $h}] 0.33
+hwire metal3 $y_b [expr {$p - $h}] [expr {$x_cr + $h}] 0.33
+
+# balance B with a metal3 strap
+# A's crossing and its outer drains, which face the dummies, give A about 0.46 fF more than B.
+# The strap's top leg is sized from the extraction to bring B within 0.01 fF of A.
+set x_bd [expr {$p + 1.2}]
+set x_bt [expr {$x_bd + 0.49}]
+via2 $x_bd $y_a
+hwire metal3 $y_a [expr {$x_bd - $h}] [expr {$x_bt + $h}] 0.33
+vwire metal3 $x_bt [expr {$y_a - $h}] [expr {$y_b + $h}] 0.33
+hwire metal3 $y_b [expr {$x_bt - $h}] [expr {$x_bt + 3.2 + $h}] 0.33
 
 # tie the PMOS sources to VDD
 foreach x [list $t1 $t4] {vwire metal1 $x [expr {$y_pbot + 0.42}] $y_vddt 0.23}
@@ -187,15 +223,10 @@ foreach x [list [expr {$p - 2.86}] [expr {$p + 2.86}]] {
 puts "trng_latch: wiring precharge, tail and bias"
 
 # bring the drains to A and B, mirrored
-set x_da [expr {$x_pa - 0.22}]
-set x_db [expr {$x_pb + 0.22}]
 vwire metal1 $x_da $y_a $y_pbot
 via1 $x_da $y_a
-hwire metal2 $y_a $x_da $t0
-# The B stub runs down to the A track's level, so both stubs are alike.
 vwire metal1 $x_db $y_a $y_pbot
-via1 $x_db $y_b
-hwire metal2 $y_b $t0 $x_db
+via1 $x_db $y_a
 
 # bring the sources down as VPA and VPB stubs
 vwire metal1 [expr {$x_pa + 0.22}] [expr {$y_pn + 0.3}] $y_pbot
@@ -262,7 +293,7 @@ pin EVAL 3 metal1 13.3 [expr {$y_pn - 0.115}] 13.9 [expr {$y_pn + 0.115}]
 pin VPA 4 metal1 [expr {$x_pa + 0.15}] [expr {$y_pn + 0.3}] [expr {$x_pa + 0.29}] [expr {$y_pn + 0.5}]
 pin VPB 5 metal1 [expr {$x_pb - 0.29}] [expr {$y_pn + 0.3}] [expr {$x_pb - 0.15}] [expr {$y_pn + 0.5}]
 pin A 6 metal2 [expr {$p - 4.0}] [expr {$y_a - 0.13}] [expr {$p - 3.5}] [expr {$y_a + 0.13}]
-pin B 7 metal2 [expr {$p + 3.5}] [expr {$y_b - 0.13}] [expr {$p + 4.0}] [expr {$y_b + 0.13}]
+pin B 7 metal2 [expr {$p + 3.5}] [expr {$y_a - 0.13}] [expr {$p + 4.0}] [expr {$y_a + 0.13}]
 pin T 8 metal2 [expr {$p - 4.5}] [expr {$y_tb - 0.13}] [expr {$p - 4.0}] [expr {$y_tb + 0.13}]
 pin VBP 9 metal1 1.0 [expr {$y_pp - 0.115}] 1.5 [expr {$y_pp + 0.115}]
 pin VDD 10 metal1 $x_left [expr {$y_vddt - 0.24}] 1.0 [expr {$y_vddt + 0.24}] power
