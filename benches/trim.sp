@@ -99,7 +99,7 @@ set tss = "$&tstop"
 set tstep = "10p"
 echo "trim: release at $&trel s, measuring at $t1s and $t2s"
 * results
-let trips = vector(131)
+let trips = vector(132)
 let est = 0
 let del = 2e-3
 let dm = 0
@@ -115,8 +115,8 @@ let pass = 0
 let npass = 3
 let code = 0
 * coarse k for the three coarse cases: 0 (mid), +15 (c = 31), -15 (c = 0); F per case
-let kc = vector(131)
-let fc = vector(131)
+let kc = vector(132)
+let fc = vector(132)
 let kc[0] = 0
 let fc[0] = 64
 let kc[1] = 15
@@ -129,8 +129,11 @@ while i < 131
   let fc[i] = i - 3
   let i = i + 1
 end
+* one coarse step below mid (c = 15, F = 64), for the half-spans in coarse steps
+let kc[131] = -1
+let fc[131] = 64
 let n = 0
-while n < 131
+while n < 132
   setplot const
   let kk = kc[n]
   let mag = abs(kk)
@@ -171,7 +174,7 @@ while n < 131
   alter VF4 dc = vd*g4
   alter VF5 dc = vd*g5
   alter VF6 dc = vd*g6
-* the three coarse cases and the first fine code start with a bisection on the sign of
+* the three coarse cases, the first fine code and c = 15 start with a bisection on the sign of
 * V(A) - V(B) at the later time (-200 to +200 mV, 9 halvings, robust however far the trip is),
 * then one two-run pass, which also gives the latch's gain there; every later fine code takes one
 * run at the trip extrapolated from the two codes before, corrected by that gain (the prediction
@@ -179,7 +182,14 @@ while n < 131
   let npass = 3
   let del = 2e-3
   let pass = 0
+  let bisect = 0
   if n lt 4
+    let bisect = 1
+  end
+  if n eq 131
+    let bisect = 1
+  end
+  if bisect eq 1
     let lo = -0.2
     let hi = 0.2
     let it = 0
@@ -203,7 +213,7 @@ while n < 131
     let del = 0.5e-3
     let pass = 2
   end
-  if n gt 3
+  if bisect eq 0
     if n gt 4
       let est = 2*trips[n - 1] - trips[n - 2]
     end
@@ -264,6 +274,14 @@ echo "reach_neg_mv = $&reach_neg_mv"
 echo "fine_step_max_mv = $&fine_step_max_mv"
 echo "fine_step_min_mv = $&fine_step_min_mv"
 echo "fine_reach_mv = $&fine_reach_mv"
+
+* fine half-spans around F = 64 in coarse steps of c = 15 to 16
+let coarse_step_mv = (trips[131] - trips[0])*1e3
+let half_below_steps = (trips[3] - trips[67])*1e3/coarse_step_mv
+let half_above_steps = (trips[67] - trips[130])*1e3/coarse_step_mv
+echo "coarse_step_mv = $&coarse_step_mv"
+echo "half_below_steps = $&half_below_steps"
+echo "half_above_steps = $&half_above_steps"
 let tripf = trips*1e3
 print tripf > trim_trips.txt
 setplot const
