@@ -5,11 +5,13 @@ The design was reviewed by readers who had no part in it: on the plan before any
 (DR-1 to DR-13), on the first whole circuit (DR-14 to DR-19), on the next steps (DR-20 to
 DR-24), in a second reading of the plan (C-1 to C-3), on a steered fine DAC that was built,
 measured and not landed (F-n), and on a fine delay cell with a switched varactor bank that was
-built, drawn and run in CI, then taken out (V-n), and on the drawn cells and the corner runs
-made with them (L-n). Each row names the failing case, its severity, the fix, the test or run that covers it and
-its state today. Benches run in CI through ``signoff run signoff/trng.toml``; runs under
-``runs/`` are made by ``make runs`` and committed with the command that made them. Every figure
-is a schematic simulation.
+built, drawn and run in CI, then taken out (V-n), on the drawn cells and the corner runs made
+with them (L-n), on the second landing and the revised fine trim (DR-25 to DR-38), and on the
+fine trim's numbers in ``doc/fine_trim.md`` (T-n). Each row names the failing case, its
+severity, the fix, the test or run that covers it and its state today. Benches run in CI
+through ``signoff run signoff/trng.toml``; runs under ``runs/`` are made by ``make runs`` and
+committed with the command that made them. Figures are schematic simulations unless a row says
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +372,111 @@ is a schematic simulation.
        ff_hot ended at c = 15, F = 127, the end of the fine range, and its bits were nearly
        constant (entropy 0.139); tt and ss_cold ended mid-range (F = 103 and 62).
      - serious
-     - Not found yet: the latch's memory term and its A-B coupling (1.89 fF) are the first
-       suspects; the resolve bench prints the memory.
+     - The cause is DR-36: the fine span above F = 64 is less than a coarse step at ff_hot.
+       The latch is back in every bench with its wiring evened out; the span is the fine cell's.
      - ``macro`` at ff_hot with the drawn latch
-     - open; the drawn latch stays out of the macro's rows
+     - open with DR-36
+   * - DR-25
+     - The fine code is not in force when the search votes: the first release after a step is
+       96 ps off the fourth at tt and 1.17 ns at ss_cold; at WIN = 0 every ss_cold sample ends
+       at another code than at WIN = 5.
+     - serious
+     - The search discards S_k bits after a fine trial of bit k, waits after reset and holds
+       READY after any applied code; S_k from the code-step run of a fine cell whose bias node
+       settles in a few cycles.
+     - ``rtl/trng_search.sv`` (waits as parameters, smoke test counts the cycles to DONE);
+       ``runs/codestep.*.txt``; ``doc/fine_trim.md``
+     - open: the waits are built with one stale bit and no power-up wait as defaults, since the
+       landed cell would need tens of cycles a bit at ss_cold; no new cell landed
+   * - DR-26
+     - Release skew of the two delay cells: 135 ps sigma at tt, 658 at ss_cold, 38.5 at ff_hot
+       (5.1, 8.6 and 3.9 mV); the 721:1 weak-inversion mirror XP20/XPS carries it.
+     - serious
+     - Starving pair in moderate inversion at comparable current densities, sized for 3 mV at
+       every corner.
+     - ``runs/skew.*.mismatch.txt`` (landed); ``runs/fine_proto/skew.*`` (candidate: 22.7, 122,
+       18.1 ps)
+     - open: the candidate meets the skew but fails the ff_hot span, energy and settling
+   * - DR-27
+     - Each delay cell carries its own 88 nA reference, and its mismatch adds to the skew.
+     - moderate
+     - One reference branch for the latch, legs and delay cells, each with its own diode.
+     - ``doc/fine_trim.md``
+     - open
+   * - DR-28
+     - The function rows never leave mid code, so a search that kept no step would pass them.
+     - serious
+     - macro_tt starts from +12 mV between VPA and VPB, macro from -12 mV; each prints its code.
+     - ``benches/macro_tt.sp``, ``benches/macro.sp``
+     - fixed in the benches
+   * - DR-29
+     - Coarse bit 3 weighs 5.1 units at sf and 12.1 at fs: the kit scales its corner threshold
+       shift with an instance's total width, so one 8-finger source is not eight units.
+     - serious
+     - Every binary-weighted trim device as repeated unit instances, as the cell is drawn.
+     - ``runs/crossings/trim_cell.{sf,fs}.units.txt`` (7.9 to 8.0), ``runs/crossings/trim.*.txt``
+     - fixed
+   * - DR-30
+     - The drawn trim's switched nodes carry ~100 fF of wiring (7.80 uW, reach 118 mV).
+     - serious
+     - Each bit's units on shared diffusion beside their switch, no switched node over 3 fF.
+     - ``signoff/trng_trim.toml`` extraction
+     - open; the drawn trim stays out of the macro's rows
+   * - DR-31
+     - Binary 0.42/1 DAC units in weak inversion spread ~30 % each, so the step 63 to 64 spreads
+       ~3.4 LSB sigma and a SAR can stop up to that many LSB off.
+     - serious
+     - Larger units (~13 um2 each for 0.3 mV), or equal segments for the top bits.
+     - ``doc/fine_trim.md``; the every-code step run over 20 samples is not made
+     - open
+   * - DR-32
+     - Short settling and matched devices need more bias current than the power row leaves.
+     - serious
+     - Trade written down with its numbers (tau x sigma^2 x I ~ 1.2e-18 A s an NMOS node); the
+       search waits.
+     - ``doc/fine_trim.md``, ``runs/fine_proto/codestep_s.*.txt`` (S 29 to 98)
+     - open
+   * - DR-33
+     - The bias is not up for the first votes after power-up.
+     - serious
+     - A fixed wait after reset, from a run that ramps VDD from 0 at ss_cold.
+     - ``runs/ramp.sp``, ``runs/ramp.ss_cold.txt`` (landed cell: settled trend by ~125 cycles,
+       printed 264 with late single-cycle jumps not yet explained); ``PWR_WAIT`` in the logic
+     - open: the wait is built, its value is not set
+   * - DR-34
+     - READY rises on the edge that applies an override code, before the code is in force.
+     - serious
+     - READY stays low S_OVR cycles after any applied code, and FINE_DISCARD[0] after the last
+       decision.
+     - ``rtl/trng_search.sv``; smoke test
+     - built; S_OVR is 1 until the fine cell sets it
+   * - DR-35
+     - The calibration time leaves the discards out.
+     - moderate
+     - DONE on edge 3 + PWR_WAIT + 12 W + 6 COARSE_DISCARD + the fine discards + FINE_DISCARD[0];
+       the smoke test checks that count.
+     - ``tests/cases/search_cosim_smoke.sp`` (28 cycles at WIN = 0 with the defaults)
+     - fixed for the logic; the values wait for the fine cell
+   * - DR-36
+     - The fine span above F = 64 is less than a coarse step at ff_hot (the delay is compressive
+       and the coarse step grows 1.8 times from tt): a first coarse vote to A leaves the search at
+       (15, 127), which is L-8's failure.
+     - serious
+     - A linear delay law and a starving current that tracks the reference; the trim bench
+       prints both half-spans in steps of c = 15 to 16.
+     - ``benches/trim.sp`` (half_below_steps, half_above_steps); ``runs/crossings/trim.*.txt``:
+       with unit legs 1.09 steps above F = 64 at ff_hot and 1.00 at fs (3.21 / 2.37 at tt)
+     - open
+   * - DR-37
+     - The function benches decide a few tenths of a millivolt wrong at default tolerances.
+     - serious
+     - Tolerances from a staircase run at a fixed code against reltol 1e-4 and a 10 ps step.
+     - ``runs/staircase.sp``, ``runs/staircase.*.txt``
+     - fixed in the benches
+   * - DR-38
+     - Row 3's stop is ngspice's step arithmetic: the sixth bisection step puts a clock corner on
+       the 10 ps grid and the last step lands 2e-21 s short of it.
+     - serious
+     - Clock corners moved off the grid, or a 5 ps maximum step; no tolerance loosened.
+     - ``benches/resolve.sp`` at ss_cold
+     - fixed in the bench

@@ -6,9 +6,9 @@ own bias is removed by a two-stage trim, coarse switched pull-up and pull-down l
 and a fine current-starved delay in one side's precharge release, found by an on-chip
 successive-approximation search at every power-up; there is no post-processing. Supply 1.62 to
 1.98 V, 0 to 85 C. The three core cells (trng_latch, trng_trim, trng_delay) are drawn and pass
-DRC and LVS in their own configurations. The macro's rows still run the cells' schematics with
-estimated wire loads: the drawn cells are not in them yet (see Drawn cells). It calibrates itself and makes bits at every corner, and the state of every row
-is in the table below.
+DRC and LVS in their own configurations. Every bench of the macro runs the drawn latch's
+extracted netlist; the trim and the delay cell are still simulated as schematics with estimated
+wire loads (see Drawn cells). The state of every row is in the table below.
 
 ```
    CLK ──┬───────────────────────────────────────────────────────────────┐
@@ -83,34 +83,51 @@ Each cell is drawn by one Magic script in `layout/` and checked alone by `signof
 own configuration (DRC in KLayout and Magic, LVS, capacitance-only extraction, one short row on
 the extracted netlist). The figures below are from those runs and from `signoff extract`.
 
-| cell | size | wiring on its main nodes (extracted) | own row, extracted against schematic | in the macro's rows |
+| cell | size | wiring on its main nodes (extracted) | own row, extracted | in the macro's rows |
 |---|---|---|---|---|
-| trng_latch | 252 um2 | A 4.31 fF, B 3.93 fF, A to B 1.89 fF | 5 mV start resolved in 3.68 ns at tt, 7.24 ns at ss_cold (2.46 and 4.70 ns) | no |
-| trng_trim | 69.7 x 29.9 um | A 10.14 fF, B 10.23 fF (symmetric track table) | bit 3 against bit 0: 7.98 at tt (7.87 ss_cold, 7.99 ff_hot) | no |
-| trng_delay | 56.0 x 27.6 um | OUT 1.04 fF, M 0.75 fF, VN 127 fF | one unit step at F = 64: 4.05 ps at tt (4.11 ps) | no |
+| trng_latch | 252 um2 | A 4.57 fF, B 4.57 fF, A to B 2.05 fF | 5 mV start resolved in 3.85 ns at tt, 7.52 ns at ss_cold, 2.39 ns at ff_hot | yes |
+| trng_trim | 69.7 x 29.9 um | A 10.14 fF, B 10.23 fF (symmetric track table) | bit 3 against bit 0: 7.975 at tt | no |
+| trng_delay | 56.0 x 27.6 um | OUT 1.04 fF, M 0.75 fF, VN 127 fF | one unit step at F = 64: 4.05 ps at tt | no |
 
-The latch pairs are drawn common-centroid (ABBA) with dummies, the trim's legs and the delay
-cell's code fingers as repeated unit devices. A planted layout fault (a cross-coupling gate
-column tied to the wrong node) is caught by LVS in `signoff/trng_latch.toml`.
+The latch pairs are drawn common-centroid (ABBA) with dummies. Its A and B tracks swap at the
+centre, and a short metal-3 strap on B evens out the crossing, so both nodes carry the same
+wiring. A planted layout fault (a cross-coupling gate column tied to the wrong node) is caught
+by LVS in `signoff/trng_latch.toml`. The trim's legs and the delay cell's code fingers are drawn
+as repeated unit devices.
 
-With the drawn latch's extracted netlist in the macro, `signoff sim` of single benches at tt gave
-power 4.93 uW (4.79 on the schematic), reach 35.6 / 41.9 mV, largest fine step 0.179 mV,
-smallest 0.102 mV, and decision noise 0.91 mV at tt and 0.80 mV at ss_cold. In a clean-clone CI
-run of commit cf1440f, which had it in every bench, the search at ff_hot ended at c = 15, F =
-127 (the end of the fine range), and the 256 bits that followed held 5 ones (entropy 0.139). The
-ss_cold residual reached 9.18 mV, and resolve at ss_cold gave no figure. The latch was taken back
-out of the macro's rows until that is understood.
+With equal totals the drawn latch still trips off centre, +0.14 mV after a 0 and +0.15 mV after a
+1 at ss_cold (the resolve bench, extracted), against -0.07 to -0.15 mV before the swap; where the
+capacitance sits matters, not only its total. The search trims it like any other offset.
 
 The drawn trim is not in the macro's rows because its switched nodes carry about 100 fF of
 wiring in all (its bit and cut-off nodes 12 to 19 fF each). With an earlier drawing of it in the
 core, the power bench gave 7.80 uW at tt and the legs acted partly by charge sharing (reach 118
 mV). The drawn delay cell is not in them because its extracted netlist has 442 transistors
-against the schematic's 172, which would roughly double every whole-core bench.
+against the schematic's 172, and because the cell is to be replaced (Fine trim below).
+
+## Fine trim
+
+The fine cell's numbers, what each corner asks of it and why the landed cell misses, are in
+`doc/fine_trim.md`. In short, its release skew at F = 64 is 135 ps sigma at tt, 658 ps at
+ss_cold and 38.5 ps at ff_hot over 20 samples (`runs/skew.*.mismatch.txt`), which is 5.1, 8.6
+and 3.9 mV of offset against 3 mV, and its span above F = 64 covers only 1.09 coarse steps at
+ff_hot. A candidate with an NMOS starving device on an inner node met the skew at every corner
+(22.7, 122 and 18.1 ps) but not the ff_hot span, the energy or the settling
+(`runs/fine_proto/`), so the landed cell stays.
+
+The search can now wait for a fine cell whose bias settles over several cycles: a power-up wait,
+a number of discarded bits after each trial (the stale bit included) and a hold on READY after
+any applied code, all parameters of `rtl/trng_search.sv`. Their defaults are one stale bit a
+step, no power-up wait and one cycle of READY hold, which is today's timing plus one cycle, until
+a cell that needs more sets them from its code-step run. DONE rises on CLK rising edge
+3 + PWR_WAIT + 12 W + 6 COARSE_DISCARD + the six fine discards + FINE_DISCARD[0] after RST_N
+rises, 28 cycles at WIN = 0 and 772 cycles (77.2 us) at the default WIN = 5 with the defaults.
 
 ## Yield
 
 The untrimmed trip's spread over 20 mismatch samples (`runs/trip_mid.*.mismatch.txt`,
-schematic) against the reach of the trim (CI of dbf526d, schematic):
+schematic; the tt run is of older cells) against the reach of the trim (CI of dbf526d,
+schematic, before the coarse legs became unit instances):
 
 | corner | sigma | reach toward A / B | reach in sigma | untrimmable (Gaussian) |
 |---|---|---|---|---|
@@ -119,9 +136,8 @@ schematic) against the reach of the trim (CI of dbf526d, schematic):
 | ff_hot | 5.1 mV | 63.9 / 72.1 mV | 12.5 / 14.1 | below 1e-30 |
 
 Sample 16 at ss_cold sits 106 mV off mid code, beyond the reach, so that die cannot be trimmed.
-The spread of B's release time over the samples is 0.60 ns sigma at ss_cold against 0.11 ns at
-tt and 0.03 ns at ff_hot, which points to mismatch between the two starved delay cells as the
-cause. The yield aim of 4.5 sigma is met at tt and ff_hot and missed at ss_cold (pending).
+The delay pair's release skew (Fine trim) is most of the ss_cold spread. The yield aim of 4.5
+sigma is met at tt and ff_hot and missed at ss_cold (pending).
 
 ## Crossings
 
@@ -134,14 +150,27 @@ schematic). Every block works at each of them.
 | delay: smallest / largest step | 5.1 / 6.3 ps | 10.3 / 13.7 ps | 1.45 / 2.77 ps | 0.80 / 1.56 ps | 6.0 / 9.0 ps | 1.67 / 2.20 ps |
 | clock generator: margin | 898 ps | 1677 ps | 1094 ps | 620 ps | 937 ps | 1055 ps |
 | sense amplifier: errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| trim: bit 3 against bit 0 | 10.40 | 9.74 | 6.47 | 6.17 | 5.08 | 12.07 |
+| trim: bit 3 against bit 0, pull-down / pull-up | 7.98 / 7.98 | 7.93 / 7.98 | 7.97 / 7.96 | 7.99 / 7.97 | 7.99 / 7.99 | 7.89 / 7.94 |
 
-The coarse weight of bit 3 moves from 8 to between 5.1 and 12.1 at the crossings (7.9 to 8.0 at
-tt, ss_cold and ff_hot), so the coarse code is not binary there. The fine span (3.4 to 9.8 coarse
-steps at the three corners) covers part of that gap; the trim sweep at the crossings is not run
-yet. The trim sweep with the passives' corners against the transistors' gives the same reach as
-with them matched (64.2 / 72.3 mV at ff 1.98 V 85 C with res and cap high, 31.4 / 36.7 mV at ss
-1.62 V 0 C with them low), since the core holds no resistor or capacitor of the kit.
+The coarse bits are binary at every crossing now. When each bit was one device of 2^k fingers,
+bit 3 weighed 5.1 units at sf and 12.1 at fs (22 and 2.8 in the pull-up), because the kit scales
+its corner threshold shift with an instance's total width; every weighted device is now a tree
+of unit instances, as the cell is drawn. The bit 3 figures are from `trim_cell` runs of this
+tree (`runs/crossings/trim_cell.{sf,fs}.units.txt`; the other four crossings from scratch runs,
+so their `runs/crossings/trim_cell.*.txt` records still hold the multi-finger figures).
+
+The trim sweep at sf and fs (`runs/crossings/trim.{sf,fs}.txt`, schematic latch):
+
+| | reach A / B | fine step | coarse step 15 to 16 | fine span below / above F = 64 in coarse steps |
+|---|---|---|---|---|
+| sf | 29.8 / 39.6 mV | 0.123 to 0.252 mV | 2.60 mV | 4.83 / 3.40 |
+| fs | 80.0 / 86.5 mV | 0.075 to 0.117 mV | 5.17 mV | 1.26 / 1.00 |
+
+At fs, as at ff_hot (1.63 / 1.09), the span above F = 64 covers about one coarse step, half of
+what a wrong coarse decision needs (pending). The trim sweep with the passives' corners against
+the transistors' gives the same reach as with them matched (64.2 / 72.3 mV at ff 1.98 V 85 C with
+res and cap high, 31.4 / 36.7 mV at ss 1.62 V 0 C with them low, before the unit legs), since the
+core holds no resistor or capacitor of the kit.
 
 ## Two commands
 
@@ -170,10 +199,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 | layout/ | one Magic Tcl script a drawn cell, from the kit's device generators (`make layout`); snapshot.py draws the PNGs in doc/ (`make snapshots`) |
 | rtl/ | trng_search.sv (the search, synthesisable) and trng_search_cosim.sv (one input and one output vector for d_cosim) |
 | benches/ | plain ngspice decks, one a row (trim, residual with its body residual_body.inc, resolve, noise, power, macro_tt, macro), the blocks' own benches (delay, clkgen, saff, saff_offset, trim_cell for the drawn trim) and search_cosim.inc (the search logic in d_cosim); entropy.py scores a bit stream |
-| runs/ | the design review's recorded runs (`make runs`: legs, trip_mid, margin, delay, codestep, codestep_core, residual at WIN = 0 and 5, saff_offset, energy), their decks and outputs; codestep_core.sp is written by codestep_core.py; crossings.toml and crossings/ (`make crossings`) |
+| runs/ | the design review's recorded runs (`make runs`: legs, trip_mid, margin, delay, codestep, codestep_core, residual at WIN = 0 and 5, saff_offset, energy, skew, ramp, staircase), their decks and outputs; codestep_core.sp is written by codestep_core.py; crossings.toml and crossings/ (`make crossings`); fine_proto/ (a candidate fine cell run alone, its own configuration) |
 | signoff/ | trng.toml (cells, benches, faults), the locked trng.limits.toml (an exact copy), trng_latch.toml, trng_trim.toml and trng_delay.toml (each drawn cell alone), pending |
 | tests/ | unit tests of the measurement code; cases/ (inputs written here); faults/ (planted bugs) |
-| doc/ | datasheet, the design review table, the drawn cells' layout pictures |
+| doc/ | datasheet, the design review table, the fine trim's numbers (fine_trim.md), the drawn cells' layout pictures |
 | notes/failures.md | each design failure, its cause and fix |
 
 ## Ports and polarities that differ from the plan
@@ -189,15 +218,20 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
   enable switch on the VDD side.
 - trng_search_cosim's output vector is 30 bits: CODE[6:0] equals F and is left out, since
   ngspice 45's Verilator shim misreads vectors wider than 31 bits.
+- trng_search's "applied" flop, which records the OVR_EN level the logic has acted on, runs on
+  the gated clock and changes only when the logic acts, so an OVR_EN change during a wait is not
+  absorbed. A search started by OVR_EN falling waits S_OVR cycles before its first vote, since
+  its start code may be far from the override code, and a change of OVR_EN during a search is
+  acted on after the search without raising DONE.
 - The clock generator gives EVAL ~1.9 ns of lead over the release at typical (1.1 ns at ff_hot,
   4.4 ns at ss_cold), not a bare non-overlap: the tail and legs settle before release.
 
 ## Design review
 
-The review findings (DR-1 to DR-24, the second reading's cases, and the review of a steered fine
-DAC that was built and not landed), each with its test or run and its state, are in
-`doc/design_review.rst`, with the review of a varactor fine cell that was built, drawn and run in
-CI and then taken out (V-1 to V-8).
+The review findings (DR-1 to DR-38, the second reading's cases, the review of a steered fine
+DAC that was built and not landed, and the review of the fine trim's numbers), each with its test
+or run and its state, are in `doc/design_review.rst`, with the review of a varactor fine cell
+that was built, drawn and run in CI and then taken out (V-1 to V-8).
 
 ## Energy against the plan's budget lines
 

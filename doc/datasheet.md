@@ -4,8 +4,10 @@ A hard-macro true random bit source for a passive UHF RFID tag in SKY130, 1.8 V 
 precharged cross-coupled latch makes one raw bit per cycle of a 10 MHz bench clock. Its bias is
 removed by a two-stage trim of the latch itself (coarse switched legs, fine current-starved
 release delay) found by an on-chip successive-approximation search at every power-up; there is
-no post-processing. Supply 1.62 to 1.98 V, 0 to 85 C. The latch, trim and delay cells are drawn,
-but the macro's figures still come from the cells' schematics with estimated wire loads. Every figure below names its run; the table of rows is in the README.
+no post-processing. Supply 1.62 to 1.98 V, 0 to 85 C. The latch, trim and delay cells are drawn.
+The macro's figures come from the drawn latch's extracted netlist with the trim and delay cells'
+schematics and estimated wire loads. Every figure below names its run; the table of rows is in
+the README.
 
 ## Pins
 
@@ -23,30 +25,39 @@ but the macro's figures still come from the cells' schematics with estimated wir
 
 ## Power-up calibration time
 
-The search starts on the third CLK rising edge after RST_N rises (reset synchroniser), then takes
-12 steps of W + 1 cycles: DONE rises on edge 5 + 12 (W + 1).
+The search starts on the third CLK rising edge after RST_N rises (reset synchroniser). It can
+wait PWR_WAIT cycles there for the bias, discards COARSE_DISCARD bits after each coarse trial and
+FINE_DISCARD[k] bits after a trial of fine bit k (each count includes the stale bit), then votes
+over W bits, and holds READY and DONE for FINE_DISCARD[0] cycles after its last decision. DONE
+rises on edge 3 + PWR_WAIT + 12 W + 6 COARSE_DISCARD + FINE_DISCARD[0..5] + FINE_DISCARD[0].
+With the present values (one stale bit a step, no power-up wait):
 
-| WIN | W | cycles a step | DONE after RST_N (10 MHz) |
-|---|---|---|---|
-| 3 (least) | 15 | 16 | 19.7 us |
-| 5 (default) | 63 | 64 | 77.3 us |
-| 7 | 255 | 256 | 307.7 us |
+| WIN | W | DONE after RST_N (10 MHz) |
+|---|---|---|
+| 0 | 1 | 28 cycles, 2.8 us |
+| 3 | 15 | 196 cycles, 19.6 us |
+| 5 (default) | 63 | 772 cycles, 77.2 us |
+| 7 | 255 | 3076 cycles, 307.6 us |
 
-The fine trim DAC (trng_delay) settles with a time constant of ~0.3 us after a code change, so a
-trial code is not fully in force in the cycle the search votes on. The residual-offset row, run
-at WIN = 0, is unmet for that reason (README). Noise also sets a least usable window: a short
-window leaves too few votes against the ~1 mV of decision noise, and the failure rate against
-WIN comes from the model, which is not built yet. Use the default WIN = 5.
+The fine delay cell (trng_delay) settles over ~0.3 us at tt and longer at ss_cold after a code
+change, so a trial code is not fully in force when a one-vote search votes on it. The
+residual-offset row, run at WIN = 0, is unmet for that reason (README). The waits above will be
+set from the code-step run of a fine cell that settles in a few cycles, and the table with them.
+Noise also sets a least usable window: a short window leaves too few votes against the ~1 mV of
+decision noise, and the failure rate against WIN comes from the model, which is not built yet.
+Use the default WIN = 5.
 
 ## Override procedure
 
 1. To skip the search: hold OVR_EN high with OVR_C/OVR_F set when RST_N rises. The code is
-   applied a few cycles later (synchroniser, then the "applied" flop); READY rises, DONE stays low.
+   applied on the third CLK rising edge after RST_N rises (after PWR_WAIT), and READY rises
+   S_OVR cycles later (one cycle today), when the code is in force; DONE stays low.
 2. To apply an override after a search: raise OVR_EN (codes change only on CLK rising). READY
-   stays high; DONE falls (the applied code is no longer a searched one).
+   and DONE fall when the code is applied and READY rises again S_OVR cycles later.
 3. To return to a searched code: lower OVR_EN. This always starts a full search (READY low until
    DONE), since no searched code may exist (after an override power-up) or it may be stale.
-4. OVR_EN changes during a search wait until DONE.
+4. An OVR_EN change during a search is acted on when the search ends; DONE is not raised for
+   that search.
 CODE always reads back the code applied now.
 
 ## Coarse and fine codes

@@ -274,5 +274,50 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
 - Failure: with the drawn latch's extracted netlist in every bench, CI's ff_hot search ended at
   c = 15, F = 127, the end of the fine range, and the 256 bits held 5 ones (entropy 0.139); the
   ss_cold residual reached 9.18 mV. Single benches at tt had passed (power 4.93 uW, trim rows).
-- Cause: not found yet.
-- Fix: the latch is back on its schematic in the macro's rows; its own configuration stays.
+- Cause: the fine span above F = 64 at ff_hot (4.0 to 4.5 mV) is less than one coarse step
+  there (5.3 mV), and the drawn latch's small offset sent the first coarse vote to A, so the
+  search could not come back down from (15, 127).
+- Fix: none in the latch. It is back in every bench with its wiring evened out; the span is the
+  fine cell's to mend (doc/fine_trim.md).
+
+## Coarse trim bits as one multi-finger device
+- Failure: bit 3 of the coarse trim weighed 5.1 units at sf and 12.1 at fs in the pull-down (22
+  and 2.8 in the pull-up) against 8, and 6.5 at ff_hot, so the coarse code was not binary away
+  from tt.
+- Cause: the kit scales a device's corner threshold shift by its instance's total width
+  (`(0.035*7/w+0.965)` for the nfet), so a 0.42 um unit shifts 1.5 to 1.8 times as much as a
+  3.36 um device of eight fingers, and in weak inversion that changes the current ratio.
+- Fix: every weighted trim device is a tree of unit instances, as the cell is drawn; bit 3 is 7.9
+  to 8.0 units at every crossing.
+
+## Resolve bench stopped at a clock corner
+- Failure: at ss_cold one bisection transient stopped with "timestep too small" at a clock edge,
+  naming an arbitrary node, which voided row 3.
+- Cause: ngspice's step arithmetic. The sixth bisection step put the cycle-2 clock corner on the
+  10 ps step grid, the last 10 ps step landed 2e-21 s short of it, and the tiny step that
+  followed did not converge.
+- Fix: cycle 2's clock corners sit 0.37 ps off the grid, written through a vector since `$&`
+  rounds times to 1 ps; 7.80 ns at ss_cold on the schematic, 11.15 ns with the drawn latch.
+
+## Drawn latch offset with equal node wiring
+- Failure: after A and B were given the same total wiring (4.57 fF each), the drawn latch still
+  trips +0.14 mV off centre at ss_cold, against -0.07 to -0.15 mV before.
+- Cause: where a node's capacitance sits (against T, the dummies, the other node) matters, not
+  only its total; not analysed further.
+- Fix: none needed for the rows, since the search trims it; kept as a known offset.
+
+## Fine candidate with an NMOS starving device on an inner node
+- Failure: the candidate (`runs/fine_proto/`) spans 36 / 25 ps at ff_hot against 140 ps, steps
+  backwards at the carries there, uses 60 fJ a cycle a cell and needs 29 to 98 cycles to settle.
+- Cause: the ratio of the VG diode (six 0.42/15 in series) to the 4/0.4 starving device falls
+  when hot; the inner nodes Y and X cost 35 fJ a cycle, not the 4 fJ estimated; VG carries ~31 nA
+  on ~38 um2 of gate (tau ~1 us).
+- Fix: not adopted; the numbers bound the next cell (doc/fine_trim.md).
+- Also found: the kit's nfet 0.42/20 has no operating point at Vds = 0 at ss_cold (L = 15 does),
+  and a switch on the starving device's source side kicks VG by ~60 mV every release (7 mV on the
+  drain side).
+
+## Absolute times from meas near 50 us
+- Failure: the first power-up ramp run read release times that jumped in 10 ps steps.
+- Cause: `meas` keeps seven significant digits, so an absolute time near 50 us is rounded to 10 ps.
+- Fix: each release is measured from a trigger time written with six digits or fewer.
