@@ -432,9 +432,10 @@ extracted.
    * - DR-32
      - Short settling and matched devices need more bias current than the power row leaves.
      - serious
-     - Trade written down with its numbers (tau x sigma^2 x I ~ 1.2e-18 A s an NMOS node); the
-       search waits.
-     - ``doc/fine_trim.md``, ``runs/fine_proto/codestep_s.*.txt`` (S 29 to 98)
+     - Trade written down with its numbers (tau x sigma^2 x I ~ 4.5e-18 A s an NMOS node in weak
+       inversion, T-6); the search waits.
+     - ``doc/fine_trim.md``; ``runs/fine_proto/codestep_s.*.txt`` counts the start-up, not a code
+       step (T-5)
      - open
    * - DR-33
      - The bias is not up for the first votes after power-up.
@@ -480,3 +481,108 @@ extracted.
      - Clock corners moved off the grid, or a 5 ps maximum step; no tolerance loosened.
      - ``benches/resolve.sp`` at ss_cold
      - fixed in the bench
+   * - T-1
+     - The fs crossing needs the longest fine span but ss_cold's: 2 coarse steps each side is
+       236 ps there against 165 at tt, and the landed cell gives 1.09 and 0.94 steps. The ratio
+       of fine span to coarse step falls to 0.36 of its tt value at fs and 0.46 at ff_hot, so a
+       binary cell scaled until fs passes has a 0.27 mV step at tt.
+     - serious
+     - Corner tracking as the first figure of the next cell: fine span over the step c = 15 to
+       16 at all five corners, the lowest at least 0.49 of the tt value (0.62 for 2.5 steps).
+     - ``runs/crossings/trim.fs.txt`` (1.00 step above F = 64); a candidate's delay run at sf
+       and fs is not made
+     - open
+   * - T-2
+     - The power row has no room for any direction in the fine trim note: the core draws
+       4.967 uW at tt, 0.033 uW under the limit before the search logic (0.3 to 0.6 uW).
+     - serious
+     - The next pair costs at most the landed pair's 54 fJ a cycle with its own diodes, and the
+       shared reference's saving (at most 32 fJ) goes to the logic; no polarity inverter inside
+       the cell.
+     - power bench at tt (4.967 uW, signoff sim of this tree); the power bench with the logic's
+       netlist is not built (``logic_power``)
+     - open
+   * - T-3
+     - The node slope was taken at the landed cell's 50 % crossing on its slow output ramp, while
+       the latch node is released where the precharge PMOS cuts off; a cell with a sharp output
+       edge gets 1.1 to 1.6 times fewer mV a ps, most at ff_hot.
+     - moderate
+     - Judge a candidate by the core's trim sweep with it in, never by the landed cell's slope.
+     - trim sweep at tt, ff_hot and fs with the candidate in the core; not made
+     - open
+   * - T-4
+     - The candidate's delays and spans are first releases from DC: in periodic running its tt
+       half-spans are 154 and 172 ps (``runs/fine_proto/codestep_s.tt.txt`` at 10 us), short of
+       165 ps for 2 coarse steps.
+     - serious
+     - Delay and skew benches read a release after 5 tau of periodic running, or the source-side
+       kick is removed and first and periodic releases shown within 1 ps.
+     - ``runs/fine_proto/codestep_s.*.txt``; ``doc/fine_trim.md`` corrected
+     - open
+   * - T-5
+     - The candidate's settling counts (29 to 98 cycles) start one cycle after the DC point, so
+       they count the start-up; a 3 ps bar is 0.11 mV at tt and 0.28 mV at ff_hot against 0.05.
+     - serious
+     - Run periodically 10 us before the step, step through the search's own transitions (64 to
+       32, 64 to 96, 32 to 16, ...) and judge at 0.05 mV over the corner's slope.
+     - the SAR-step code-step run is not made; the counts are withdrawn from the note and
+       ``signoff/pending``
+     - open
+   * - T-6
+     - The note's tau relation takes 4 mV um for an NMOS in weak inversion; the kit's vth0 and
+       voff terms add to about 7.8 mV um there, so an NMOS node's tau is 3.8 times the note's.
+     - moderate
+     - tau x sigma^2 x I of about 4.5e-18 A s for an NMOS node in weak inversion; only moderate
+       or strong inversion lowers it.
+     - ``doc/fine_trim.md`` and DR-32 corrected (hand figures from the kit's model files)
+     - fixed in the note
+   * - T-7
+     - The candidate steps backwards at its carries at ff_hot (largest step 4.18 ps, smallest
+       -12.4 ps); a diode ratio that shrinks every code alike cannot do that, so the cause is a
+       code-dependent current, likely the hold switches' leakage into the DAC node or the
+       multi-finger code switches.
+     - serious
+     - An operating point at ff_hot at F = 0, 1, 63 and 64 printing each switch's current, then
+       the switches as unit instances.
+     - ``runs/fine_proto/delay.ff_hot.txt``; the operating-point run is not made
+     - open
+   * - T-8
+     - A bit turning off empties its source node (~32 fF for bit 6, swinging 0.6 to 0.8 V) into
+       the candidate's DAC node (~300 fF), a kick of 60 to 80 mV on every fine trial.
+     - serious
+     - Steer each unit between the output and a dump held at the output's potential; switched
+       nodes below ~3 fF; the starving switch on the drain side.
+     - the SAR-step code-step run (T-5); not made
+     - open
+   * - T-9
+     - Sub-binary weights step back at their carries by design and fail the monotonic row; with
+       0.42/1 units a 0.19 mV LSB at ss_cold allows no binary bit at all under DR-31.
+     - serious
+     - Thermometer segments for the top bits and a scaled three-bit sub-DAC, no sub-binary
+       weights.
+     - every-code step run over 20 samples (DR-31); not made
+     - open
+   * - T-10
+     - Two full copies of any 127-unit cell exceed 260 devices: the landed pair holds 342, the
+       candidate's 382. Cell B only ever uses F = 64.
+     - serious
+     - Cell B as the base and a fixed 64 of unit instances (a single 64-finger device weighs 49.6
+       units at ff_hot); shared reference; about 180 devices left for cell A.
+     - device count of ``cells/trng_delay.spice`` and ``runs/fine_proto/trng_delay.spice``
+     - open
+   * - T-11
+     - Waits of the candidate's tau (about 2.5 us at ss_cold) put DONE at 1567 cycles at WIN = 5
+       (157 us) and a WIN = 0 residual run at ~559 cycles, about 20 times today's CI time a
+       sample.
+     - serious
+     - Every node that moves with the code settles with tau of about 140 ns or less at ss_cold;
+       the power-up wait kept out of the residual runs.
+     - ``tests/cases/search_cosim_smoke.sp`` (the DONE count); residual bench
+     - open
+   * - T-12
+     - Two figures in the note were miscounted: bit 5's wait at ss_cold (5 tau of 250 ns is
+       1.26 us, 13 cycles, not 63) and the power row's room (0.033 uW, not 0.07).
+     - lesser
+     - Corrected.
+     - ``doc/fine_trim.md``
+     - fixed

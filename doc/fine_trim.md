@@ -65,20 +65,22 @@ a current mismatch sigma, the area that sigma needs sets C, so
 
 with c_a the gate capacitance per area (about 3 fF/um2 in weak inversion, measured on the DAC's
 base; about 6 in moderate inversion, where gm/Id halves, so the product hardly moves) and A_vt
-about 4 mV um (nfet) or 7 mV um (pfet) with the kit's small-size factor. That gives
-tau x sigma^2 x I of about 1.2e-18 A s for an NMOS node and 3.6e-18 for a PMOS node:
+about 7.8 mV um (nfet in weak inversion, where the kit's vth0 and voff terms add in quadrature)
+or 7 mV um (pfet) with the kit's small-size factor. That gives tau x sigma^2 x I of about
+4.5e-18 A s for an NMOS node in weak inversion and 3.6e-18 for a PMOS node, so an NMOS node is
+no cheaper; only moderate or strong inversion lowers voff's share:
 
 | node | I | sigma | tau |
 |---|---|---|---|
-| NMOS diode | 20 nA | 3 % | 67 ns |
-| NMOS diode | 20 nA | 2 % | 150 ns |
+| NMOS diode, weak inversion | 20 nA | 3 % | 250 ns |
+| NMOS diode, weak inversion | 20 nA | 2 % | 560 ns |
 | PMOS diode | 20 nA | 3 % | 200 ns |
 | PMOS diode | 50 nA | 3 % | 80 ns |
 
 The DAC node is set by its 191 units, not by its matching: 191 x 1.3 fF is 250 fF, and at
 83 nA and gm/Id 24 that is 125 ns at tt (measured operating point) and about twice that at
 ss_cold, where the chain gives 43 nA. A step of 2^k codes needs about ln(4.8 x 2^k) tau to come
-within 0.05 mV, so bit 5 needs 5.0 tau: 6.3 us at ss_cold for the DAC node alone, 63 cycles.
+within 0.05 mV, so bit 5 needs 5.0 tau: 1.26 us at ss_cold for the DAC node alone, 13 cycles.
 
 ## Candidate sizings
 
@@ -117,16 +119,23 @@ series on VG, XNS 4/0.4):
 | skew as offset, mV sigma | 0.86 | 1.6 | 1.8 |
 | static current a cell, nA | 92.6 | 34.0 | 163.8 |
 | energy a cycle a cell, fJ | 60.3 | 39.6 | 87.2 |
-| S after 31 to 32 / 63 to 64, cycles | 29 / 42 | 78 / 98 or more | |
 
-It meets the skew at every corner, by five times at tt, and the spans at tt and ss_cold. It fails
-where the note's estimates were wrong:
+The delays above are first releases from a DC point. In periodic running (the code-step run,
+settled at 10 us) the tt delays are 301 / 455 / 627 ps, so the half-spans are 154 / 172 ps, short
+of the 165 ps that two coarse steps need. The code-step run changes the code one cycle after the
+DC point, so its counts (29 to 98 cycles) measure the start-up and not a code step. They are
+withdrawn until a run steps through the search's own transitions after 10 us of periodic running.
 
-- ff_hot: the span is four to six times shorter than at tt and the carries step backwards. The
-  ratio of the VG diode to XNS, not the reference, collapses when hot.
+It meets the skew at every corner, by five times at tt. It fails where the note's estimates
+were wrong:
+
+- ff_hot: the span is four to six times shorter than at tt and the carries step backwards. A
+  ratio that shrinks every code alike cannot step backwards, so a code-dependent current (the
+  hold switches' leakage into the DAC node, or the multi-finger code switches) is suspected and
+  not yet shown.
 - Energy: the two inner nodes Y and X take 35 fJ a cycle (a separate-supply run at tt), not the
   4 fJ estimated, so one cell uses the 60 fJ that the budget gives both.
-- Settling: VG carries ~31 nA on ~38 um2 of diode gate, tau ~1 us, so S is 29 to 98 cycles.
+- Settling: VG carries ~31 nA on ~38 um2 of diode gate, tau ~1 us by estimate.
 - A switch on XNS's source side kicks VG by ~60 mV every release, so the periodic delay differs
   from the first release by 75 to 130 ps; on the drain side the kick is 7 mV.
 - Devices: 191 a cell, 382 for the pair, against 260.
@@ -135,9 +144,10 @@ where the note's estimates were wrong:
 
 The landed cell stays in the macro. The figures above bound the next design:
 
-- The power row leaves about 0.07 uW at tt with the drawn latch in, so the cell cannot buy
-  settling with bias current, and a second switched stage is too dear unless its nodes stay near
-  1 fF.
+- The power row leaves 0.033 uW at tt with the drawn latch in, before the search logic's 0.3 to
+  0.6 uW, so the cell cannot buy settling with bias current, and a second switched stage is too
+  dear unless its nodes stay near 1 fF. The next pair may cost at most the landed pair's 54 fJ
+  a cycle, its own diodes included.
 - A diode-array DAC of ~190 units at ~60 to 90 nA settles with tau of 100 to 300 ns on its own
   node, so the search must wait S_k cycles after a fine trial (the logic now has the waits as
   parameters); at ss_cold that is tens of cycles a bit, and each WIN = 0 residual run grows with
@@ -147,3 +157,36 @@ The landed cell stays in the macro. The figures above bound the next design:
 - Moderate inversion in the starving pair makes the law linear and the current track the
   reference, which is what DR-36 needs; a PMOS starving device that matches is ten times too slow
   on the release node, and the NMOS one on an inner node costs its node energy.
+
+## What the next cell must meet
+
+The fs crossing, not ff_hot, needs the longest half-span after ss_cold: the landed cell gives
+1.09 and 0.94 coarse steps there (`runs/crossings/trim.fs.txt`). Over the five corners the ratio
+of fine span to coarse step spreads 4.7 times, so a binary cell scaled until fs passes has a
+0.27 mV step at tt. The next cell is therefore judged first by how its span tracks the coarse
+step. The lines below are hand estimates at the landed cell's slope, which a sharp-edged cell
+lowers by 1.1 to 1.6 times (its release is where the precharge PMOS cuts off, not at VDD/2).
+
+| figure | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| coarse step 15 to 16, mV (landed, unit legs) | 3.13 | 2.3 | 5.55 | 2.64 | 5.77 |
+| landed fine span over coarse step | 5.6 | 9.6 | 2.6 | 8.1 | 2.0 |
+| half-span for 2 coarse steps, ps | 165 | 354 | 118 | 218 | 236 |
+| fine span over coarse step, at least | 4 | 4 | 4 | 4 | 4 |
+| release skew for 3 mV, pair, ps sigma | 79 | 230 | 32 | 124 | 61 |
+
+With the tt step at most 0.2 mV the fine span at tt is at most 25.4 mV, or 8.1 coarse steps, so
+the lowest corner's ratio must be at least 0.49 of the tt one. Every node that moves with the code
+must settle with tau of about 140 ns or less at ss_cold, or a WIN = 0 residual run grows twenty
+times. The pair holds at most 260 devices, so cell B is the base and a fixed 64 of unit
+instances, which leaves about 180 for cell A. Sub-binary weights step back at their carries, so
+the top bits are thermometer segments and the low three bits a scaled sub-DAC.
+
+A shape these figures allow, still to be run: one shared reference; in each cell an NMOS diode in
+moderate inversion (about 0.42/8.4 at 27 nA, some 30 fF and tau near 80 ns) fed by unit sources
+steered between the diode and a dump held at the diode's potential, so no switched node swings;
+a 4/0.4 NMOS starving device with its switch on the drain side; PRD's inverse taken once from the
+clock generator. A steered DAC into a diode gives a delay in 1/(N0 + F), whose upper half-span is
+0.66 of the lower at N0 = 256, so N0 or a reciprocal stage is chosen before sizing. The runs that
+come first are the candidate's delay at sf and fs, a periodic delay and skew run, the code-step
+run through the search's own transitions, and an operating point at ff_hot at F = 0, 1, 63 and 64.
