@@ -229,9 +229,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 ## Design review
 
 The review findings (DR-1 to DR-38, the second reading's cases, the review of a steered fine
-DAC that was built and not landed, and the review of the fine trim's numbers, T-1 to T-12), each with its test
-or run and its state, are in `doc/design_review.rst`, with the review of a varactor fine cell
-that was built, drawn and run in CI and then taken out (V-1 to V-8).
+DAC that was built and not landed, and the review of the fine trim's numbers, T-1 to T-12), each
+with its test or run and its state, are in `doc/design_review.rst`, with the review of a varactor
+fine cell that was built, drawn and run in CI and then taken out (V-1 to V-8).
 
 ## Energy against the plan's budget lines
 
