@@ -29,26 +29,31 @@ wire loads (see Drawn cells). The state of every row is in the table below.
 
 ## Results
 
-Every figure is from a schematic simulation: SKY130 models, junction areas given, estimated
-wire loads. "CI" figures are from `signoff run signoff/trng.toml` in a clean clone (`.ci/run`)
-of commit dbf526d, whose circuit is this commit's (the latch's node wire estimates have since
-moved into trng_core with the same values); the delay cell's figures are from the review runs
-under `runs/`. Noise figures are estimates (.noise and kT/C).
+"CI" figures are from `signoff run signoff/trng.toml` in a clean clone (`.ci/run`) of commit
+808e95e, whose circuit is this commit's: SKY130 models, the drawn latch's extracted netlist
+(capacitance only) in every bench, and the trim, delay, clock generator and sense amplifier as
+schematics with estimated wire loads. The delay cell's figures are from the review runs under
+`runs/`. Noise figures are estimates (.noise and kT/C).
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
-| 1 residual offset after the search, WIN = 0, noise-free (5 mismatch runs a corner) | <= 0.3 mV | worst 1.89 mV | worst 7.05 mV | worst 1.50 mV | CI | unmet, pending |
-| 2 reach toward A / toward B | >= 20 mV | 40.9 / 47.2 mV | 31.4 / 36.6 mV | 63.9 / 72.1 mV | CI | met |
-| 2 largest fine step | <= 0.2 mV (tt) | 0.193 mV | 0.228 mV | 0.186 mV | CI | met at tt |
-| 2 smallest fine step (monotonic) | >= 0 | 0.106 mV | 0.138 mV | 0.084 mV | CI | met |
-| 2 fine span, and in coarse steps ((reach toward A + toward B) / 30) | more than one step | 17.7 mV, 6.0 steps | 22.3 mV, 9.8 steps | 15.3 mV, 3.4 steps | CI | |
-| 3 valid from 10 uV, incl. the sense amplifier's worst offset | <= 20 ns | | 7.71 ns in the run's own log; one transient stopped, run voided | | CI | pending |
-| 4 differential noise at the decision (estimate), node 28 fF | >= 0.7 mV | 0.99 mV | 0.88 mV | 1.13 mV | CI | met |
-| 5 power after the search, worst of c = 0, 15, 16, 17, 31 (core only) | <= 5 uW | 4.79 uW | | | CI | met; the logic's share is pending |
-| 5 energy per bit (stretch) | 200 fJ | 479 fJ | | | CI | stretch, unmet |
+| 1 residual offset after the search, WIN = 0, noise-free (5 mismatch runs a corner) | <= 0.3 mV | 0.49 to 5.85 mV | 2.71 to 20.5 mV | 0.06 to 1.57 mV | CI | unmet, pending |
+| 2 reach toward A / toward B | >= 20 mV | 36.0 / 42.5 mV | 22.7 / 27.3 mV | 67.1 / 75.5 mV | CI | met |
+| 2 largest fine step | <= 0.2 mV (tt) | 0.173 mV | 0.213 mV | 0.167 mV | CI | met at tt |
+| 2 smallest fine step (monotonic) | >= 0 | 0.100 mV | 0.135 mV | 0.078 mV | CI | met |
+| 2 fine span; coarse step 15 to 16; half-spans below / above F = 64 in coarse steps | at least 2 each (plan) | 16.4 mV; 3.03 mV; 3.09 / 2.33 | 21.7 mV; 1.25 mV; 9.69 / 7.61 | 14.0 mV; 5.56 mV; 1.50 / 1.02 | CI | ff_hot short, pending |
+| 3 valid from 10 uV, incl. the sense amplifier's worst offset | <= 20 ns | | 10.87 ns | | CI | met |
+| 4 differential noise at the decision (estimate) | >= 0.7 mV | 0.887 mV | 0.785 mV | 1.018 mV | CI | met |
+| 5 power after the search, worst of c = 0, 15, 16, 17, 31 (core only) | <= 5 uW | 4.967 uW | | | CI | met; the logic's share is pending |
+| 5 energy per bit (stretch) | 200 fJ | 497 fJ | | | CI | stretch, unmet |
 | 6 model entropy / agreement | >= 0.90 / <= 0.2 mV | | | | | model not built, pending |
-| function, typical: entropy of 1024 bits given the previous bit | >= 0.90 | 0.9995 (code 2112, DONE at 77.3 us) | | | CI | met |
-| function, every corner: 256 bits | >= 0.90 | 0.9991 | 0.9995 | 0.9997 | CI | met |
+| function, typical: entropy of 1024 bits given the previous bit, start +12 mV | >= 0.90 | 0.99984 (code 1351: c = 10, F = 71; DONE at 77.4 us) | | | CI | met |
+| function, every corner: 256 bits, start -12 mV | >= 0.90 | 0.986 (code 2767: c = 21, F = 79) | 0.970 (code 3907: c = 30, F = 67) | 0.985 (code 2431: c = 18, F = 127) | CI | met |
+
+Row 1's worst runs, ss_cold sample 5 at 20.5 mV and tt sample 4 at 5.85 mV, were not re-run to
+find which decision went wrong. The fine code not being in force when the one-vote search
+decides is the known cause of row 1's miss (Fine trim). The function row at ff_hot ends at the top fine code, F = 127, because the
+span above F = 64 is about one coarse step there.
 
 The fine delay cell's own figures (`benches/delay.sp` and `runs/codestep.sp`, review runs under
 `runs/`, schematic without in-cell wire estimates): the release delay at F = 64 is 1.02 ns at
@@ -126,18 +131,21 @@ rises, 28 cycles at WIN = 0 and 772 cycles (77.2 us) at the default WIN = 5 with
 ## Yield
 
 The untrimmed trip's spread over 20 mismatch samples (`runs/trip_mid.*.mismatch.txt`,
-schematic; the tt run is of older cells) against the reach of the trim (CI of dbf526d,
-schematic, before the coarse legs became unit instances):
+schematic; the tt run is of older delay cells) against the trim's reach in CI of 808e95e (unit
+coarse legs, drawn latch):
 
 | corner | sigma | reach toward A / B | reach in sigma | untrimmable (Gaussian) |
 |---|---|---|---|---|
-| tt | 8.1 mV | 40.9 / 47.2 mV | 5.0 / 5.8 | 2.2e-7 |
-| ss_cold | 25.7 mV (11.1 mV without sample 16) | 31.4 / 36.6 mV | 1.2 / 1.4 (2.8 / 3.3) | 0.19 (0.003) |
-| ff_hot | 5.1 mV | 63.9 / 72.1 mV | 12.5 / 14.1 | below 1e-30 |
+| tt | 8.1 mV | 36.0 / 42.5 mV | 4.4 / 5.2 | 4.5e-6 |
+| ss_cold | 25.7 mV (11.1 mV without sample 16) | 22.7 / 27.3 mV | 0.9 / 1.1 (2.0 / 2.5) | 0.33 (0.027) |
+| ff_hot | 5.1 mV | 67.1 / 75.5 mV | 13.2 / 14.8 | below 1e-30 |
 
 Sample 16 at ss_cold sits 106 mV off mid code, beyond the reach, so that die cannot be trimmed.
-The delay pair's release skew (Fine trim) is most of the ss_cold spread. The yield aim of 4.5
-sigma is met at tt and ff_hot and missed at ss_cold (pending).
+The delay pair's release skew (Fine trim) is most of the ss_cold spread. The reach at ss_cold
+was 31.4 / 36.6 mV in CI of dbf526d. Between the two runs the coarse bits became trees of unit
+instances and the drawn latch came in; which of them moved the reach was not run, and the
+sigma runs were not repeated with today's cells. The yield aim of 4.5 sigma
+is met at ff_hot, missed narrowly at tt toward A and widely at ss_cold (pending).
 
 ## Crossings
 
@@ -256,31 +264,25 @@ review table (F-1 to F-7) give the figures and the faults found in it.
 ## CI time
 
 `.ci/run` prints its wall time and the CPU time of its children at the end. In a clean clone of
-commit dbf526d on this machine (8 cores) it took 2785 s (46 min) and 206 CPU-minutes: the spec
-group 2299 s, the planted fault's three trim sweeps 476 s. Against the targets of 40 minutes and
-180 CPU-minutes both are over, so a 2-core machine would need about 105 minutes. Each bench
-logs its own wall time (`wall_s`) in its run log; in that run:
+commit 808e95e on this machine (8 cores, nothing else running) it took 3939 s (66 min) and
+16797 CPU-seconds (280 CPU-minutes): the spec group 3370 s, the planted trim fault 539 s. Both
+are over the targets of 40 minutes and 180 CPU-minutes, so a 2-core machine would need about
+140 minutes, past CI's 120. Each bench logs its own wall time (`wall_s`) in its run log:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trim | 397 s | 578 s | 291 s |
-| residual (each of 5 samples) | 187 to 210 s | 185 to 239 s | 197 to 249 s |
-| resolve | | 1100 s | |
-| power | 637 s | | |
-| macro_tt | 1885 s | | |
-| macro | 1143 s | 1103 s | 1052 s |
+| trim | 445 s | 760 s | 334 s |
+| trim with planted fault 1 | 333 s | 537 s | 268 s |
+| residual (each of 5 samples) | 230 to 254 s | 214 to 256 s | 198 to 236 s |
+| resolve | | 1364 s | |
+| noise | below 1 s | below 1 s | below 1 s |
+| power | 717 s | | |
+| macro_tt | 2908 s | | |
+| macro | 1905 s | 1945 s | 1902 s |
 
-The long poles are the trim sweep (run six times with planted fault 1), the function rows (the whole macro
-through a 77 us calibration at WIN = 5 and then 1024 or 256 bits), the resolve bisection at
-ss_cold and the power row (five codes of 100 cycles). A trim bench that steps codes cycle by cycle
-in one transient was tried and was no faster (a cycle of the whole core needs ~1000 time points at
-the accuracy the trips need), so the targets are not met yet.
-
-A later clean-clone run, of commit 5de5355 (a varactor fine cell since taken out, and the drawn
-cells' own configurations), took 2964 s and 193 CPU-minutes with other simulations running at
-low priority beside it; its spec group took 2338 s, the fault 605 s, macro_tt 2002 s. The
-landing run of commit 19816e6 (the diode-leg cell back, the drawn cells' own configurations
-added) took 4815 s. A clean-clone run of commit cf1440f (the drawn latch's extracted netlist in
-every bench, the three drawn cells' own configurations) took 2549 s and 169 CPU-minutes with
-nothing else running: its spec group 2052 s, the planted trim fault 463 s. It failed the
-function row at ff_hot (Drawn cells).
+The long pole is macro_tt: the whole macro through a 77 us calibration at WIN = 5 and then 1024
+bits, at reltol 3e-4, which the staircase run showed the decision needs (DR-37). The macro runs at
+three corners, the resolve bisection at ss_cold and the power row (five codes of 100 cycles)
+follow. A trim bench that steps codes cycle by cycle in one transient was tried and was no faster
+(a cycle of the whole core needs ~1000 time points at the accuracy the trips need), so the
+targets are not met yet (pending).
