@@ -489,8 +489,9 @@ extracted.
      - serious
      - Corner tracking as the first figure of the next cell: fine span over the step c = 15 to
        16 at all five corners, the lowest at least 0.49 of the tt value (0.62 for 2.5 steps).
-     - ``runs/crossings/trim.fs.txt`` (1.00 step above F = 64); a candidate's delay run at sf
-       and fs is not made
+     - ``runs/crossings/trim.fs.txt`` (1.00 step above F = 64); the candidate's delay at sf and
+       fs (``runs/fine_proto/delay.{sf,fs}.txt``: span 200 and 945 ps against 428 at tt; its
+       64-finger base weighs 96 units at sf and 41 at fs)
      - open
    * - T-2
      - The power row has no room for any direction in the fine trim note: the core draws
@@ -544,8 +545,11 @@ extracted.
      - serious
      - An operating point at ff_hot at F = 0, 1, 63 and 64 printing each switch's current, then
        the switches as unit instances.
-     - ``runs/fine_proto/delay.ff_hot.txt``; the operating-point run is not made
-     - open
+     - ``runs/fine_proto/op_carries.*.txt``, ``delay_carries.ff_hot.txt``: the off PMOS switches
+       leak 0.58 to 0.84 nA each into the DAC node at ff_hot, as much as a unit, and each set
+       bit's hold switch 0.83 nA, so the copy rises 3.9 % at 63 to 64 (-12.4 ps measured, -12.25
+       predicted); unit switches make the law run backwards (``delay_unitsw.ff_hot.txt``)
+     - cause found; open for the next cell (units steered to a dump, no leakage into the node)
    * - T-8
      - A bit turning off empties its source node (~32 fF for bit 6, swinging 0.6 to 0.8 V) into
        the candidate's DAC node (~300 fF), a kick of 60 to 80 mV on every fine trial.

@@ -129,10 +129,17 @@ withdrawn until a run steps through the search's own transitions after 10 us of 
 It meets the skew at every corner, by five times at tt. It fails where the note's estimates
 were wrong:
 
-- ff_hot: the span is four to six times shorter than at tt and the carries step backwards. A
-  ratio that shrinks every code alike cannot step backwards, so a code-dependent current (the
-  hold switches' leakage into the DAC node, or the multi-finger code switches) is suspected and
-  not yet shown.
+- ff_hot: the span is four to six times shorter than at tt and the carries step backwards. The
+  off PMOS switches leak into the DAC node as much as an on unit carries (0.58 to 0.84 nA
+  against 0.61 to 0.73 nA), so 64 % of the reference bypasses the diodes at F = 0 and the copy's
+  range is 1.22 to 1 against 2.92 at tt; each set bit's hold switch adds 0.83 nA, so the copy
+  current rises 3.9 % at 63 to 64 and the release moves -12.4 ps (operating points and carry
+  delays in `runs/fine_proto/op_carries.*.txt` and `delay_carries.ff_hot.txt`). Unit code
+  switches leak more and turn the law backwards there.
+- sf and fs: the candidate's span is 200 ps at sf and 945 ps at fs against 428 ps at tt
+  (`runs/fine_proto/delay.{sf,fs}.txt`). Its base, one 64-finger device, weighs 96 units at sf
+  and 41 at fs; as 64 unit instances the span spread between sf and fs falls from 4.7 to 1.7
+  times (`delay_unitbase.*.txt`).
 - Energy: the two inner nodes Y and X take 35 fJ a cycle (a separate-supply run at tt), not the
   4 fJ estimated, so one cell uses the 60 fJ that the budget gives both.
 - Settling: VG carries ~31 nA on ~38 um2 of diode gate, tau ~1 us by estimate.

@@ -309,10 +309,19 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
 ## Fine candidate with an NMOS starving device on an inner node
 - Failure: the candidate (`runs/fine_proto/`) spans 36 / 25 ps at ff_hot against 140 ps, steps
   backwards at the carries there, uses 60 fJ a cycle a cell and needs 29 to 98 cycles to settle.
-- Cause: the ratio of the VG diode (six 0.42/15 in series) to the 4/0.4 starving device falls
-  when hot; the inner nodes Y and X cost 35 fJ a cycle, not the 4 fJ estimated; VG carries ~31 nA
-  on ~38 um2 of gate (tau ~1 us).
-- Fix: not adopted; the numbers bound the next cell (doc/fine_trim.md).
+- Cause at ff_hot: leakage of the off PMOS switches into the DAC node VPD. An off 0.42/0.15
+  PMOS passes 0.58 to 0.84 nA there, as much as an on unit diode (0.61 to 0.73 nA), so at F = 0
+  64 % of the reference bypasses the diodes and the copy's range shrinks to 1.22 to 1 (2.92 at
+  tt). Each set bit's hold switch leaks another 0.83 nA into VPD, so at 63 to 64, where five
+  hold switches close, the copy current rises 3.9 % and the release moves -12.4 ps (the fit of
+  delay against copy current predicts -12.25). Code switches as unit instances leak more and
+  turn the whole law backwards at ff_hot (`runs/fine_proto/op_carries*.txt`,
+  `delay_carries*.ff_hot.txt`, `delay_unitsw.ff_hot.txt`).
+- Cause of the energy and settling: the inner nodes Y and X cost 35 fJ a cycle, not the 4 fJ
+  estimated; VG carries ~31 nA on ~38 um2 of gate (tau ~1 us by estimate).
+- Fix: not adopted. The next cell keeps every off switch's leakage out of the DAC node (units
+  steered to a dump held at the node's potential) and its base as unit instances; the numbers
+  bound it (doc/fine_trim.md).
 - Also found: the kit's nfet 0.42/20 has no operating point at Vds = 0 at ss_cold (L = 15 does),
   and a switch on the starving device's source side kicks VG by ~60 mV every release (7 mV on the
   drain side).
