@@ -19,7 +19,7 @@ CONFIG := signoff/trng.toml
 
 include mk/cosim.mk
 
-.PHONY: all macro check tools unit layout snapshots signoff-run cell-runs runs crossings clean
+.PHONY: all macro check tools unit layout snapshots signoff-run cell-runs runs crossings residual-trace clean
 
 all: macro
 
@@ -92,8 +92,18 @@ runs: tools
 	run skew.tt.mismatch skew tt "--samples 20 -j 2"; run skew.ss_cold.mismatch skew ss_cold "--samples 20 -j 2"; \
 	run skew.ff_hot.mismatch skew ff_hot "--samples 20 -j 2"; \
 	run ramp.ss_cold ramp ss_cold; \
+	for c in tt ff_hot ss_cold; do run codestep_sar.$$c codestep_sar $$c "--at step=1,2,3,4,5,6,7,8,9,10,11,12,13,14 -j 3"; done; \
 	run staircase.tt staircase tt "--at tol_case=0,1,2,3 -j 2"; \
 	run staircase.ss_cold staircase ss_cold "--at tol_case=1,2,0 --at span=0.4m -j 1"
+
+# Row 1's residual runs traced cycle by cycle (outside CI), from the run folders of a signoff run
+# of signoff/trng.toml (TRACE_OUT, for example build/signoff/trng after make check).
+TRACE_OUT ?= build/signoff/trng
+TRACE_RUNS ?= ss_cold_sample_1 ss_cold_sample_2 ss_cold_sample_3 ss_cold_sample_4 ss_cold_sample_5 tt_sample_4
+residual-trace:
+	@for r in $(TRACE_RUNS); do f=runs/residual_trace.$$r.txt; \
+	  echo "# $(PYTHON) runs/residual_trace.py $(TRACE_OUT) $$r" > $$f; \
+	  $(PYTHON) runs/residual_trace.py $(TRACE_OUT) $$r | grep "^$$r: " >> $$f; tail -n 1 $$f; done
 
 # Crossing corners (outside CI), each written to runs/crossings/<bench>.<corner>.txt with the
 # command that made it on its first line.
