@@ -92,7 +92,8 @@ runs: tools
 	run skew.tt.mismatch skew tt "--samples 20 -j 2"; run skew.ss_cold.mismatch skew ss_cold "--samples 20 -j 2"; \
 	run skew.ff_hot.mismatch skew ff_hot "--samples 20 -j 2"; \
 	run ramp.ss_cold ramp ss_cold; \
-	for c in tt ff_hot ss_cold; do run codestep_sar.$$c codestep_sar $$c "--at step=1,2,3,4,5,6,7,8,9,10,11,12,13,14 -j 3"; done; \
+	for c in tt ff_hot; do run codestep_sar.$$c codestep_sar $$c "--at step=1,2,3,4,5,6,7,8,9,10,11,12,13,14 -j 3"; done; \
+	run codestep_sar.ss_cold codestep_sar ss_cold "--at step=1,2,3,4,5,6,7,8,9,10,11,12,13,14 --at tmax=20p -j 3"; \
 	run staircase.tt staircase tt "--at tol_case=0,1,2,3 -j 2"; \
 	run staircase.ss_cold staircase ss_cold "--at tol_case=1,2,0 --at span=0.4m -j 1"
 

@@ -385,9 +385,9 @@ extracted.
        READY after any applied code; S_k from the code-step run of a fine cell whose bias node
        settles in a few cycles.
      - ``rtl/trng_search.sv`` (waits as parameters, smoke test counts the cycles to DONE);
-       ``runs/codestep.*.txt``; ``doc/fine_trim.md``
+       ``runs/codestep_sar.*.txt``; ``runs/residual_trace.*.txt``; ``doc/fine_trim.md``
      - open: the waits are built with one stale bit and no power-up wait as defaults, since the
-       landed cell would need tens of cycles a bit at ss_cold; no new cell landed
+       landed cell needs 71 to 14 cycles a bit at ss_cold (~250 in all); no new cell landed
    * - DR-26
      - Release skew of the two delay cells: 135 ps sigma at tt, 658 at ss_cold, 38.5 at ff_hot
        (5.1, 8.6 and 3.9 mV); the 721:1 weak-inversion mirror XP20/XPS carries it.
@@ -526,9 +526,10 @@ extracted.
      - serious
      - Run periodically 10 us before the step, step through the search's own transitions (64 to
        32, 64 to 96, 32 to 16, ...) and judge at 0.05 mV over the corner's slope.
-     - the SAR-step code-step run is not made; the counts are withdrawn from the note and
-       ``signoff/pending``
-     - open
+     - ``runs/codestep_sar.*.txt`` (landed cell, three corners) and
+       ``runs/fine_proto/codestep_sar.tt.txt`` (candidate, tt): bit 5 needs 22 / 40 cycles at tt
+       and 40 / 70 at ss_cold on the landed cell, 34 / 42 at tt on the candidate
+     - run made; open for the next cell
    * - T-6
      - The note's tau relation takes 4 mV um for an NMOS in weak inversion; the kit's vth0 and
        voff terms add to about 7.8 mV um there, so an NMOS node's tau is 3.8 times the note's.

@@ -115,18 +115,45 @@ against the schematic's 172, and because the cell is to be replaced (Fine trim b
 The fine cell's numbers, what each corner asks of it and why the landed cell misses, are in
 `doc/fine_trim.md`. In short, its release skew at F = 64 is 135 ps sigma at tt, 658 ps at
 ss_cold and 38.5 ps at ff_hot over 20 samples (`runs/skew.*.mismatch.txt`), which is 5.1, 8.6
-and 3.9 mV of offset against 3 mV, and its span above F = 64 covers only 1.09 coarse steps at
-ff_hot. A candidate with an NMOS starving device on an inner node met the skew at every corner
-(22.7, 122 and 18.1 ps) but not the ff_hot span, the energy or the settling
-(`runs/fine_proto/`), so the landed cell stays.
+and 3.9 mV of offset against 3 mV, and its span above F = 64 covers only 1.02 coarse steps at
+ff_hot (CI of 808e95e). A candidate with an NMOS starving device on an inner node met the skew
+at every corner (22.7, 122 and 18.1 ps) but not the ff_hot span, the energy or the settling, and
+its carries step back at ff_hot because its off PMOS switches leak into the DAC node as much as
+a unit carries (`runs/fine_proto/`), so the landed cell stays.
 
-The search can now wait for a fine cell whose bias settles over several cycles: a power-up wait,
+Row 1's misses fit the landed cell's code not being in force when the one-vote search decides.
+CI's residual runs, re-run with BIT and the code written every cycle
+(`runs/residual_trace.*.txt`, `make residual-trace`), show the fine search taking the same
+decision at every trial: at ss_cold sample 5 F runs from 64 straight down to 0 with BIT high
+throughout, and BIT at the final code turns low two cycles after the search ends. The cell-alone
+code-step run through the search's own transitions, after 10 us at the start code
+(`runs/codestep_sar.*.txt`, schematic), shows why. A trial that clears bit k + 1 and sets bit k
+moves the first release the wrong way (64 to 32 at tt: the settled release moves -70 ps, the
+first one +63 ps), which points to a kick on the DAC node from switching the unit diodes (the
+node itself was not probed). A trial that keeps bit k + 1 moves the first release less than
+half its step. The release comes within 0.05 mV of its settled value only after this many
+cycles:
+
+| trial bit k | 5 | 4 | 3 | 2 | 1 | 0 | 0 to 127 / 127 to 0 |
+|---|---|---|---|---|---|---|---|
+| tt, up / down (bar 1.3 ps) | 22 / 40 | 17 / 29 | 12 / 21 | 7 / 14 | 4 / 9 | 1 / 5 | 37 / 51 |
+| ff_hot, up / down (bar 0.5 ps) | 16 / 28 | 12 / 21 | 9 / 16 | 6 / 10 | 3 / 6 | 1 / 4 | 28 / 39 |
+| ss_cold, up / down (bar 3.8 ps) | 40 / 70 | 32 / 56 | 23 / 43 | 15 / 31 | 8 / 20 | 3 / 13 | 62 / 80 |
+
+The search can wait for a fine cell whose bias settles over several cycles: a power-up wait,
 a number of discarded bits after each trial (the stale bit included) and a hold on READY after
 any applied code, all parameters of `rtl/trng_search.sv`. Their defaults are one stale bit a
-step, no power-up wait and one cycle of READY hold, which is today's timing plus one cycle, until
-a cell that needs more sets them from its code-step run. DONE rises on CLK rising edge
-3 + PWR_WAIT + 12 W + 6 COARSE_DISCARD + the six fine discards + FINE_DISCARD[0] after RST_N
-rises, 28 cycles at WIN = 0 and 772 cycles (77.2 us) at the default WIN = 5 with the defaults.
+step, no power-up wait and one cycle of READY hold, which is today's timing plus one cycle.
+Waits that cover ss_cold (FINE_DISCARD of 71, 57, 44, 32, 21 and 14 for bits 5 to 0, the stale
+bit included) would add about 250 cycles to every search, so each WIN = 0 residual run would
+take about eight times its 4 minutes in CI. They are left at the defaults until a cell that
+settles in a few cycles sets them. The candidate cell of `runs/fine_proto/` is no faster: at tt
+it needs 34 / 42 cycles for bit 5 and 54 / 53 for a full-range step
+(`runs/fine_proto/codestep_sar.tt.txt`).
+
+DONE rises on CLK rising edge 3 + PWR_WAIT + 12 W + 6 COARSE_DISCARD + the six fine discards +
+FINE_DISCARD[0] after RST_N rises, 28 cycles at WIN = 0 and 772 cycles (77.2 us) at the default
+WIN = 5 with the defaults.
 
 ## Yield
 

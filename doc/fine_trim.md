@@ -82,6 +82,16 @@ The DAC node is set by its 191 units, not by its matching: 191 x 1.3 fF is 250 f
 ss_cold, where the chain gives 43 nA. A step of 2^k codes needs about ln(4.8 x 2^k) tau to come
 within 0.05 mV, so bit 5 needs 5.0 tau: 1.26 us at ss_cold for the DAC node alone, 13 cycles.
 
+Measured on the landed cell (`runs/codestep_sar.*.txt`, after 10 us at the start code, judged at
+0.05 mV over each corner's slope), the settling is five times slower than that estimate, and a
+trial that clears a bit first moves the release the wrong way:
+
+| cycles to within 0.05 mV, up / down | bit 5 | bit 4 | bit 3 | bit 2 | bit 1 | bit 0 |
+|---|---|---|---|---|---|---|
+| tt (1.3 ps) | 22 / 40 | 17 / 29 | 12 / 21 | 7 / 14 | 4 / 9 | 1 / 5 |
+| ss_cold (3.8 ps) | 40 / 70 | 32 / 56 | 23 / 43 | 15 / 31 | 8 / 20 | 3 / 13 |
+| ff_hot (0.5 ps) | 16 / 28 | 12 / 21 | 9 / 16 | 6 / 10 | 3 / 6 | 1 / 4 |
+
 ## Candidate sizings
 
 Scratch sizing runs (schematic, not recorded under `runs/`) of a copy of the landed cell with the
@@ -123,8 +133,11 @@ series on VG, XNS 4/0.4):
 The delays above are first releases from a DC point. In periodic running (the code-step run,
 settled at 10 us) the tt delays are 301 / 455 / 627 ps, so the half-spans are 154 / 172 ps, short
 of the 165 ps that two coarse steps need. The code-step run changes the code one cycle after the
-DC point, so its counts (29 to 98 cycles) measure the start-up and not a code step. They are
-withdrawn until a run steps through the search's own transitions after 10 us of periodic running.
+DC point, so its counts (29 to 98 cycles) measure the start-up and not a code step. A run that
+steps through the search's own transitions after 10 us of periodic running
+(`runs/fine_proto/codestep_sar.tt.txt`) gives 34 / 42 cycles for a bit-5 trial up / down at tt
+and 54 / 53 for a full-range step, against 22 / 40 and 37 / 51 for the landed cell
+(`runs/codestep_sar.tt.txt`), so it is no faster.
 
 It meets the skew at every corner, by five times at tt. It fails where the note's estimates
 were wrong:

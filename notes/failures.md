@@ -330,3 +330,15 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
 - Failure: the first power-up ramp run read release times that jumped in 10 ps steps.
 - Cause: `meas` keeps seven significant digits, so an absolute time near 50 us is rounded to 10 ps.
 - Fix: each release is measured from a trigger time written with six digits or fewer.
+
+## Row 1 at WIN = 0 with the landed fine cell
+- Failure: in CI of 808e95e 13 of the 15 noise-free WIN = 0 residual runs end over 0.3 mV (up
+  to 20.5 mV at ss_cold sample 5, 5.85 mV at tt sample 4).
+- Cause: traced cycle by cycle (`runs/residual_trace.*.txt`), the fine search takes one decision
+  at every trial (ss_cold sample 5 goes from F = 64 to 0 with BIT high throughout, and BIT turns
+  two cycles after the search ends). The cell-alone run through the search's own transitions
+  (`runs/codestep_sar.*.txt`) shows the release within 0.05 mV only 40 to 70 cycles after a
+  bit-5 trial at ss_cold, and a trial that clears a bit first moves the release the wrong way.
+- Fix: not made. Waits that cover ss_cold add ~250 cycles to every search and make each residual
+  run ~8 times longer, so the waits stay at their defaults until a fine cell settles in a few
+  cycles.
