@@ -387,7 +387,7 @@ extracted.
      - ``rtl/trng_search.sv`` (waits as parameters, smoke test counts the cycles to DONE);
        ``runs/codestep_sar.*.txt``; ``runs/residual_trace.*.txt``; ``doc/fine_trim.md``
      - open: the waits are built with one stale bit and no power-up wait as defaults, since the
-       landed cell needs 71 to 14 cycles a bit at ss_cold (~250 in all); no new cell landed
+       landed cell needs 113 to 14 cycles a bit at ss_cold (~300 in all); no new cell landed
    * - DR-26
      - Release skew of the two delay cells: 135 ps sigma at tt, 658 at ss_cold, 38.5 at ff_hot
        (5.1, 8.6 and 3.9 mV); the 721:1 weak-inversion mirror XP20/XPS carries it.

@@ -144,9 +144,12 @@ The search can wait for a fine cell whose bias settles over several cycles: a po
 a number of discarded bits after each trial (the stale bit included) and a hold on READY after
 any applied code, all parameters of `rtl/trng_search.sv`. Their defaults are one stale bit a
 step, no power-up wait and one cycle of READY hold, which is today's timing plus one cycle.
-Waits that cover ss_cold (FINE_DISCARD of 71, 57, 44, 32, 21 and 14 for bits 5 to 0, the stale
-bit included) would add about 250 cycles to every search, so each WIN = 0 residual run would
-take about eight times its 4 minutes in CI. They are left at the defaults until a cell that
+Waits that cover ss_cold would be FINE_DISCARD of 113, 70, 49, 34, 22 and 14 for bits 5 to 0
+(the stale bit included) and S_OVR of 167, counted against each code's own periodic release,
+since a trial that clears a bit is still a few ps off 100 cycles later there (two 40 us runs
+outside `runs/` gave 112 and 166 cycles for 64 to 32 and 127 to 0). DONE would move from 28 to
+about 337 cycles at WIN = 0 and from 772 to about 1081 (108 us) at WIN = 5, so each WIN = 0
+residual run would take about ten times its 4 minutes in CI. They are left at the defaults until a cell that
 settles in a few cycles sets them. The candidate cell of `runs/fine_proto/` is no faster: at tt
 it needs 34 / 42 cycles for bit 5 and 54 / 53 for a full-range step
 (`runs/fine_proto/codestep_sar.tt.txt`).

@@ -92,6 +92,10 @@ trial that clears a bit first moves the release the wrong way:
 | ss_cold (3.8 ps) | 40 / 70 | 32 / 56 | 23 / 43 | 15 / 31 | 8 / 20 | 3 / 13 |
 | ff_hot (0.5 ps) | 16 / 28 | 12 / 21 | 9 / 16 | 6 / 10 | 3 / 6 | 1 / 4 |
 
+The same run shows the landed cell's periodic delays at F = 0 / 64 / 127 to be 681 / 833 / 959
+ps at tt, 1733 / 2258 / 2740 at ss_cold and 354 / 415 / 458 at ff_hot: its periodic span is
+about 60 % of the first-release span in the landed cell's table (278 against 462 ps at tt).
+
 ## Candidate sizings
 
 Scratch sizing runs (schematic, not recorded under `runs/`) of a copy of the landed cell with the

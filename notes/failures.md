@@ -339,6 +339,6 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
   two cycles after the search ends). The cell-alone run through the search's own transitions
   (`runs/codestep_sar.*.txt`) shows the release within 0.05 mV only 40 to 70 cycles after a
   bit-5 trial at ss_cold, and a trial that clears a bit first moves the release the wrong way.
-- Fix: not made. Waits that cover ss_cold add ~250 cycles to every search and make each residual
-  run ~8 times longer, so the waits stay at their defaults until a fine cell settles in a few
+- Fix: not made. Waits that cover ss_cold add ~300 cycles to every search and make each residual
+  run ~10 times longer, so the waits stay at their defaults until a fine cell settles in a few
   cycles.
