@@ -6,12 +6,12 @@ The design was reviewed by readers who had no part in it: on the plan before any
 DR-24), in a second reading of the plan (C-1 to C-3), on a steered fine DAC that was built,
 measured and not landed (F-n), and on a fine delay cell with a switched varactor bank that was
 built, drawn and run in CI, then taken out (V-n), on the drawn cells and the corner runs made
-with them (L-n), on the second landing and the revised fine trim (DR-25 to DR-38), and on the
-fine trim's numbers in ``doc/fine_trim.md`` (T-n). Each row names the failing case, its
-severity, the fix, the test or run that covers it and its state today. Benches run in CI
-through ``signoff run signoff/trng.toml``; runs under ``runs/`` are made by ``make runs`` and
-committed with the command that made them. Figures are schematic simulations unless a row says
-extracted.
+with them (L-n), on the second landing and the revised fine trim (DR-25 to DR-38), on the fine
+trim's numbers in ``doc/fine_trim.md`` (T-n), and on the results' conditions (DR-39). Each row
+names the failing case, its severity, the fix, the test or run that covers it and its state
+today. Benches run in CI through ``signoff run signoff/trng.toml``; runs under ``runs/`` are
+made by ``make runs`` and committed with the command that made them. Figures are schematic
+simulations unless a row says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -591,3 +591,10 @@ extracted.
      - Corrected.
      - ``doc/fine_trim.md``
      - fixed
+   * - DR-39
+     - Rows 3 to 5 were called met with the trim as a schematic and the logic left out; the
+       drawn trim fails them, the logic row 5.
+     - serious
+     - Results narrowed to their conditions.
+     - resolve, noise, power
+     - open

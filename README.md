@@ -35,6 +35,12 @@ wire loads (see Drawn cells). The state of every row is in the table below.
 schematics with estimated wire loads. The delay cell's figures are from the review runs under
 `runs/`. Noise figures are estimates (.noise and kT/C).
 
+Rows 1 and 2 (offset, reach, fine steps) are referred to VPA - VPB, the two precharge rails
+split evenly about VDD, which are both VDD in the macro. Row 4's estimate is of the node
+difference A - B (kT/C at release and .noise at the metastable point). The function rows add
+their 0.7 mV sigma at VPA - VPB. The weight of A - B noise against VPA - VPB was not run, so row
+4's figure is not referred to the input of rows 1 and 2, nor to the function rows' noise.
+
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
 | 1 residual offset after the search, WIN = 0, noise-free (5 mismatch runs a corner) | <= 0.3 mV | 0.49 to 5.85 mV | 2.71 to 20.5 mV | 0.06 to 1.57 mV | CI | unmet, pending |
@@ -42,13 +48,23 @@ schematics with estimated wire loads. The delay cell's figures are from the revi
 | 2 largest fine step | <= 0.2 mV (tt) | 0.173 mV | 0.213 mV | 0.167 mV | CI | met at tt |
 | 2 smallest fine step (monotonic) | >= 0 | 0.100 mV | 0.135 mV | 0.078 mV | CI | met |
 | 2 fine span; coarse step 15 to 16; half-spans below / above F = 64 in coarse steps | at least 2 each (plan) | 16.4 mV; 3.03 mV; 3.09 / 2.33 | 21.7 mV; 1.25 mV; 9.69 / 7.61 | 14.0 mV; 5.56 mV; 1.50 / 1.02 | CI | ff_hot short, pending |
-| 3 valid from 10 uV, incl. the sense amplifier's worst offset | <= 20 ns | | 10.87 ns | | CI | met |
-| 4 differential noise at the decision (estimate) | >= 0.7 mV | 0.887 mV | 0.785 mV | 1.018 mV | CI | met |
-| 5 power after the search, worst of c = 0, 15, 16, 17, 31 (core only) | <= 5 uW | 4.967 uW | | | CI | met; the logic's share is pending |
-| 5 energy per bit (stretch) | 200 fJ | 497 fJ | | | CI | stretch, unmet |
+| 3 valid from 10 uV, incl. the sense amplifier's worst offset | <= 20 ns | | 10.87 ns | | CI | met with the trim and delay as schematics; not met with the drawn trim, which the row asks for (no recorded figure), pending |
+| 4 differential noise at the decision (estimate) | >= 0.7 mV | 0.887 mV | 0.785 mV | 1.018 mV | CI | met with the trim's schematic; fails at tt and ss_cold with the drawn trim's extracted netlist (no recorded figure), pending |
+| 5 power after the search, worst of c = 0, 15, 16, 17, 31 (core only) | <= 5 uW | 4.967 uW | | | CI | not met by the macro: the core alone is within 5 uW with the trim and delay as schematics, and the search logic's cells that keep clocking after DONE and the drawn trim each take it over, pending |
+| 5 energy per bit (stretch) | 200 fJ | 497 fJ (core only, trim and delay as schematics) | | | CI | stretch, unmet; the macro's is higher |
 | 6 model entropy / agreement | >= 0.90 / <= 0.2 mV | | | | | model not built, pending |
 | function, typical: entropy of 1024 bits given the previous bit, start +12 mV | >= 0.90 | 0.99984 (code 1351: c = 10, F = 71; DONE at 77.4 us) | | | CI | met |
 | function, every corner: 256 bits, start -12 mV | >= 0.90 | 0.986 (code 2767: c = 21, F = 79) | 0.970 (code 3907: c = 30, F = 67) | 0.985 (code 2431: c = 18, F = 127) | CI | met |
+
+Row 3 is taken as `benches/resolve.sp` takes it: from the release (PRB_N rising through VDD/2)
+to the earliest sense (CKS rising through VDD/2) at which A - B exceeds the sense amplifier's
+worst offset, 80 mV, with the right bit, plus sense-to-BIT, the worse of a start 10 uV either
+side of the trip after the opposite bit.
+
+Row 5's 4.967 uW leaves 33 nW for the search logic. The logic's reset and OVR_EN synchronisers
+(four flops), its clock-gate latch and the gate's AND keep clocking at 10 MHz after DONE, and by
+the kit's typical Liberty table the clock pin of one such flop alone takes more than that (read,
+not simulated). The drawn trim's share is under Drawn cells.
 
 Row 1's worst runs, ss_cold sample 5 at 20.5 mV and tt sample 4 at 5.85 mV, were not re-run to
 find which decision went wrong. The fine code not being in force when the one-vote search
@@ -91,7 +107,7 @@ the extracted netlist). The figures below are from those runs and from `signoff 
 | cell | size | wiring on its main nodes (extracted) | own row, extracted | in the macro's rows |
 |---|---|---|---|---|
 | trng_latch | 252 um2 | A 4.57 fF, B 4.57 fF, A to B 2.05 fF | 5 mV start resolved in 3.85 ns at tt, 7.52 ns at ss_cold, 2.39 ns at ff_hot | yes |
-| trng_trim | 69.7 x 29.9 um | A 10.14 fF, B 10.23 fF (symmetric track table) | bit 3 against bit 0: 7.975 at tt | no |
+| trng_trim | 69.7 x 29.9 um | A 10.14 fF, B 10.23 fF (symmetric track table) | legs' currents, bit 3 against bit 0: 7.975 at tt | no |
 | trng_delay | 56.0 x 27.6 um | OUT 1.04 fF, M 0.75 fF, VN 127 fF | one unit step at F = 64: 4.05 ps at tt | no |
 
 The latch pairs are drawn common-centroid (ABBA) with dummies. Its A and B tracks swap at the
@@ -107,8 +123,9 @@ capacitance sits matters, not only its total. The search trims it like any other
 The drawn trim is not in the macro's rows because its switched nodes carry about 100 fF of
 wiring in all (its bit and cut-off nodes 12 to 19 fF each). With an earlier drawing of it in the
 core, the power bench gave 7.80 uW at tt and the legs acted partly by charge sharing (reach 118
-mV). The drawn delay cell is not in them because its extracted netlist has 442 transistors
-against the schematic's 172, and because the cell is to be replaced (Fine trim below).
+mV). Today's drawing has no recorded power figure in the core. The drawn delay cell is not in
+them because its extracted netlist has 442 transistors against the schematic's 172, and because
+the cell is to be replaced (Fine trim below).
 
 ## Fine trim
 
@@ -188,9 +205,12 @@ schematic). Every block works at each of them.
 | delay: smallest / largest step | 5.1 / 6.3 ps | 10.3 / 13.7 ps | 1.45 / 2.77 ps | 0.80 / 1.56 ps | 6.0 / 9.0 ps | 1.67 / 2.20 ps |
 | clock generator: margin | 898 ps | 1677 ps | 1094 ps | 620 ps | 937 ps | 1055 ps |
 | sense amplifier: errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| trim: bit 3 against bit 0, pull-down / pull-up | 7.98 / 7.98 | 7.93 / 7.98 | 7.97 / 7.96 | 7.99 / 7.97 | 7.99 / 7.99 | 7.89 / 7.94 |
+| trim legs' currents: bit 3 against bit 0, pull-down / pull-up | 7.98 / 7.98 | 7.93 / 7.98 | 7.97 / 7.96 | 7.99 / 7.97 | 7.99 / 7.99 | 7.89 / 7.94 |
 
-The coarse bits are binary at every crossing now. When each bit was one device of 2^k fingers,
+The coarse legs' currents are binary at every crossing (`trim_cell`, with the part that does
+not depend on the bit removed). In the core the pull-down bits do not move the trip in binary
+steps, because each pull-down pin adds a shift that does not scale with its bit (no recorded run
+gives the weights). When each bit was one device of 2^k fingers,
 bit 3 weighed 5.1 units at sf and 12.1 at fs (22 and 2.8 in the pull-up), because the kit scales
 its corner threshold shift with an instance's total width; every weighted device is now a tree
 of unit instances, as the cell is drawn. The bit 3 figures are from `trim_cell` runs of this
@@ -266,7 +286,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 
 ## Design review
 
-The review findings (DR-1 to DR-38, the second reading's cases, the review of a steered fine
+The review findings (DR-1 to DR-39, the second reading's cases, the review of a steered fine
 DAC that was built and not landed, and the review of the fine trim's numbers, T-1 to T-12), each
 with its test or run and its state, are in `doc/design_review.rst`, with the review of a varactor
 fine cell that was built, drawn and run in CI and then taken out (V-1 to V-8).

@@ -43,7 +43,7 @@ The fine delay cell (trng_delay) settles over ~0.3 us at tt and longer at ss_col
 change, so a trial code is not fully in force when a one-vote search votes on it. The
 residual-offset row, run at WIN = 0, is unmet for that reason (README). The waits above will be
 set from the code-step run of a fine cell that settles in a few cycles, and the table with them.
-Noise also sets a least usable window: a short window leaves too few votes against the ~1 mV of
+Noise also sets a least usable window: a short window leaves too few votes against the
 decision noise, and the failure rate against WIN comes from the model, which is not built yet.
 Use the default WIN = 5.
 
@@ -62,6 +62,8 @@ CODE always reads back the code applied now.
 
 ## Coarse and fine codes
 
-Coarse c (5 bits, offset binary), k = c - 16: k > 0 enables |k| units of pull-up on node A and
-pull-down on node B (A, and BIT = 1, more likely); c = 0 acts as k = -15. Fine F (7 bits) delays
-A's release (larger F = A more likely); F = 64 matches the fixed replica on B.
+Coarse c (5 bits, offset binary), k = c - 16: k > 0 enables |k| units of leg current, pull-up on
+node A and pull-down on node B (A, and BIT = 1, more likely); c = 0 acts as k = -15. The legs'
+currents are binary in k, but in the core the pull-down bits do not move the trip in binary
+steps, so equal steps of k are not equal steps of offset. Fine F (7 bits) delays A's release
+(larger F = A more likely); F = 64 matches the fixed replica on B.

@@ -342,3 +342,16 @@ Each entry: what failed, its cause, and the fix. Figures are schematic simulatio
 - Fix: not made. Waits that cover ss_cold add ~300 cycles to every search and make each residual
   run ~10 times longer, so the waits stay at their defaults until a fine cell settles in a few
   cycles.
+
+## Results table: rows 3 to 5 called met beyond their conditions
+- Failure: the results table called rows 3, 4 and 5 met, the coarse bits binary and the
+  datasheet's k units equal steps, although the rows held only with the trim and delay as
+  schematics and without the search logic, and the weights were of the legs' currents alone.
+- Cause: each figure was stated as the macro's when its bench ran part of it as a schematic or
+  left it out. With the drawn trim row 3 is not met and row 4 fails at tt and ss_cold, and the
+  logic's cells that keep clocking after DONE and the drawn trim each take the core over 5 uW.
+  In the core the pull-down bits do not move the trip in binary steps. None of these runs is
+  recorded in this tree.
+- Fix: the results table, the crossings paragraph, the datasheet's coarse codes and the pending
+  list state each row's conditions; rows 3 to 5 with the drawn trim and row 5 with the logic are
+  open (layout_trng_trim, logic_power).
