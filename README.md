@@ -68,8 +68,8 @@ not simulated). The drawn trim's share is under Drawn cells.
 
 Row 1's worst runs, ss_cold sample 5 at 20.5 mV and tt sample 4 at 5.85 mV, were not re-run to
 find which decision went wrong. The fine code not being in force when the one-vote search
-decides is the known cause of row 1's miss (Fine trim). The function row at ff_hot ends at the top fine code, F = 127, because the
-span above F = 64 is about one coarse step there.
+decides is the known cause of row 1's miss (Fine trim). The function row at ff_hot ends at the
+top fine code, F = 127, because the span above F = 64 is about one coarse step there.
 
 The fine delay cell's own figures (`benches/delay.sp` and `runs/codestep.sp`, review runs under
 `runs/`, schematic without in-cell wire estimates): the release delay at F = 64 is 1.02 ns at
@@ -207,15 +207,15 @@ schematic). Every block works at each of them.
 | sense amplifier: errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | trim legs' currents: bit 3 against bit 0, pull-down / pull-up | 7.98 / 7.98 | 7.93 / 7.98 | 7.97 / 7.96 | 7.99 / 7.97 | 7.99 / 7.99 | 7.89 / 7.94 |
 
-The coarse legs' currents are binary at every crossing (`trim_cell`, with the part that does
-not depend on the bit removed). In the core the pull-down bits do not move the trip in binary
-steps, because each pull-down pin adds a shift that does not scale with its bit (no recorded run
-gives the weights). When each bit was one device of 2^k fingers,
-bit 3 weighed 5.1 units at sf and 12.1 at fs (22 and 2.8 in the pull-up), because the kit scales
-its corner threshold shift with an instance's total width; every weighted device is now a tree
-of unit instances, as the cell is drawn. The bit 3 figures are from `trim_cell` runs of this
-tree (`runs/crossings/trim_cell.{sf,fs}.units.txt`; the other four crossings from scratch runs,
-so their `runs/crossings/trim_cell.*.txt` records still hold the multi-finger figures).
+The coarse legs' currents are binary at every crossing (`trim_cell`, with the part that does not
+depend on the bit removed). In the core the pull-down bits do not move the trip in binary steps,
+because each pull-down pin adds a shift that does not scale with its bit (no recorded run gives
+the weights). When each bit was one device of 2^k fingers, bit 3 weighed 5.1 units at sf and
+12.1 at fs (22 and 2.8 in the pull-up), because the kit scales its corner threshold shift with
+an instance's total width; every weighted device is now a tree of unit instances, as the cell is
+drawn. The bit 3 figures are from `trim_cell` runs of this tree
+(`runs/crossings/trim_cell.{sf,fs}.units.txt`; the other four crossings from scratch runs, so
+their `runs/crossings/trim_cell.*.txt` records still hold the multi-finger figures).
 
 The trim sweep at sf and fs (`runs/crossings/trim.{sf,fs}.txt`, schematic latch):
 
